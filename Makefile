@@ -1,0 +1,34 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: typ check test signoff block clean
+
+# Band-pass f0 and Q from .ac, and the envelope from a transient, at tt
+typ:
+	signoff sim signoff/pawl_biquad.toml ac --corner tt | grep -E '^ *(f0_hz|q|gain_db) *='
+	signoff sim signoff/pawl_biquad.toml channel --corner tt | grep -E '^ *(envelope_na|rejection_db|rect_ratio|in_peak_na|vcm_ripple_mv|iref_na) *='
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole. OPEN passes here and the pending list is printed after it.
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
+		cat build/signoff-$$(basename $$config .toml).log; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+		[ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# One bench outside signoff: make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold [SEED=3]
+block:
+	scripts/block $(DECK) $(CORNER) $(SEED)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,43 @@
+* Channel testbench fixture: code pins, PTAT reference, input source and envelope load
+
+* CODE PINS
+* each pin driven from vdd or vss through 10 kOhm
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+vcode0 drive0 vss {vdd*bit0}
+vcode1 drive1 vss {vdd*bit1}
+vcode2 drive2 vss {vdd*bit2}
+vcode3 drive3 vss {vdd*bit3}
+vcode4 drive4 vss {vdd*bit4}
+rcode0 drive0 code0 10k
+rcode1 drive1 code1 10k
+rcode2 drive2 code2 10k
+rcode3 drive3 code3 10k
+rcode4 drive4 code4 10k
+
+* PTAT REFERENCE
+* Iref0 sized once at tt for f0 = 1 kHz at code 4. The last factor only lets the pin
+* start from 0 V in the start-up run and is 1 within 1e-9 above 1 V.
+.param iref0=4.5n
+vref_sense iref iref_sink 0
+bref iref_sink vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref_sink,vss),0)/0.05))}
+
+* INPUT SOURCE
+* sine current and 1 pF return to vss, only the 100 MOhm returns to vcm
+iin vss source dc 0 ac 1 sin(0 {ipk} {fsig})
+csource source vss 1p
+rsource source vcm 100meg
+vin_sense source in 0
+
+* ENVELOPE LOAD
+* diode-connected nfet standing in for the accelerator's input mirror
+venv_sense env env_load 0
+xmirror env_load env_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CHANNEL
+vbp_sense bp bp_rect 0
+vss_tie vss 0 0
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect vdd vss pawl_channel

@@ -1,0 +1,15 @@
+* pawl_biquad startup: supply ramp in 100 us with every node at 0 V
+.param code=4 ipk=0 fsig=1k
+.include $ROOT/spice/pawl_biquad.spice
+.include $ROOT/bench/fixture.spice
+vdd_sense vdd 0 pwl(0 0 100u {vdd})
+
+.control
+save i(vdd_sense) xdut.xcore.z1 xdut.xcore.z2 xdut.xcore.f2 bp
+tran 20u 40m 0 20u uic
+let z1 = v(xdut.xcore.z1)
+let z2 = v(xdut.xcore.z2)
+let f2 = v(xdut.xcore.f2)
+write tran.raw i(vdd_sense) z1 z2 f2 bp
+.endc
+.end

@@ -1,0 +1,27 @@
+* pawl_biquad thd: 1 nA peak at f0, band-pass current into the rectifier
+.param code=4 ipk=1n fsig=1k
+.include $ROOT/spice/pawl_biquad.spice
+.include $ROOT/bench/fixture.spice
+vdd_sense vdd 0 {vdd}
+
+.control
+save i(vbp_sense)
+ac dec 100 50 20k
+let gain = abs(i(vbp_sense))
+meas ac gain_peak max gain
+let edge = gain_peak/sqrt(2)
+meas ac f_low when gain=edge rise=1
+meas ac f_high when gain=edge fall=1
+let tran_f0 = sqrt(f_low*f_high)
+echo "tran_f0_hz = $&tran_f0"
+
+* settle ten loop time constants 2Q/w0, then four whole periods at T/200
+alterparam fsig=$&tran_f0
+reset
+let period = 1/tran_f0
+let step = period/200
+let stop = 10*4/(2*pi*tran_f0) + 4*period
+tran $&step $&stop 0 $&step
+write tran.raw i(vbp_sense)
+.endc
+.end

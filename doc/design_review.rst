@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work by reviewers who had no part in it.
+They worked concrete cases through it by hand, and the plan was corrected for every finding
+below. A second reading of the plan and the specification added C1 and C2. Each row names the
+test or run that covers it. A run planned for a later step says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - tt, code 4, 1 nA at f0. The input sine returned through vcm, a diode replica of about
+       30 MOhm, so only 0.735 nA reached the input, vcm swung by tens of millivolts and the
+       envelope fell below the channel_typ limit.
+     - blocks channel_typ
+     - The sine current and the 1 pF return to vss. Only the 100 MOhm returns to vcm.
+     - channel bench (in_peak_na, vcm_ripple_mv), channel_typ, thd
+   * - R2
+     - thd_mismatch at tt. z2 is a pure integrator, so OTA1 supplies the class-A imbalance of
+       follower 2 and gm_q runs off balance by Vos1 - Vosq + ΔI2/gm1. Small bias devices give
+       -26 to -28 dB at the worst seed, and at code 1 some seeds rail z2.
+     - blocks thd_mismatch and code 1
+     - σ(Vos) ≤ 1.5 mV for each transconductor and σ(ΔI) ≤ 2% for each class-A source and sink.
+       Degenerated pairs are the fallback.
+     - thd and thd_mismatch rows. The code-1 channel over 20 seeds is planned for the
+       corners step (pending).
+   * - R3
+     - f0 at ff_hot. f0 ∝ 1/(nC), and the low MIM corner alone lifts f0 by 13.7%.
+     - blocks f0
+     - Multiplicative stack per corner, largest MIM units.
+     - f0 row at ff_hot
+   * - R4
+     - Noise at tt and ff_hot. The f2 noise was divided by Q and gm_q's flat noise undercounted.
+     - eats margin, stretch unmet
+     - Noise table corrected, DR about 40 dB expected.
+     - dynamic_range rows. The noise bench prints its largest contributors.
+   * - R5
+     - f0_ratio at ff_hot. Off-unit leakage at code 2, gm roll-off at code 16 and tracking
+       peaking at 4 kHz together reach 6.8.
+     - can block f0_ratio
+     - Off units get the mirror gate pulled to vdd and the switch opened, pair W/L ≥ 2,
+       follower loop without peaking.
+     - f0_ratio rows. The tune bench prints f0 at both codes.
+   * - R6
+     - Codes 16 to 31 at tt. A fixed follower bandwidth lets α1 lag at 7.75 kHz, and Q rises.
+     - minor
+     - Superseded by C1. Every core current scales with code.
+     - C1
+   * - R7
+     - Noise bench. .noise takes a node voltage, so an ammeter alone cannot give bp's noise.
+     - minor
+     - A current-controlled source copies the bp ammeter's current onto a node of its own.
+     - noise bench and the known RC biquad test of the noise measurement
+   * - R8
+     - q at tt. Large mirror devices put mirror poles near 90 f0 and add about 6% to Q.
+     - eats margin
+     - Mirror nodes at 100 f0 or more at code 4.
+     - q and q_mismatch rows
+   * - R9
+     - Follower loop on f1. Unity gain at 5 kHz cannot give a loop gain of 8 at 1 kHz.
+     - minor
+     - Unity gain between 8 and 12 kHz.
+     - loop bench (ugf_hz beside pm_deg)
+   * - C1
+     - Q at code 31. With a fixed follower bias, the lag φ of α1 at 7.75 kHz gives
+       1/Q' ≈ 1/2 - sin φ, so Q reaches 2.8 to 6.3 while both Q rows run at code 4.
+     - misses the constant-Q requirement above code 16
+     - The follower's class-A legs and aux amp are mirrored from the same code-scaled line
+       as the transconductor tails, so the follower's bandwidth follows f0.
+     - ac bench at codes 1, 16 and 31 (see the closing table of the channel datasheet)
+   * - C2
+     - DC offset of bp. gm_q's offset Vos1 - Vosq + ΔI2/gm1 is 2.6 mV at one sigma, 80 pA at
+       code 4. The mean of abs(Ios + a sin) equals abs(Ios) while a < abs(Ios), so tones below
+       about 160 pA give the same envelope as silence at two sigma.
+     - hides small signals
+     - A slow servo that nulls the DC current at the rectifier input, with a corner well
+       below 250 Hz. Not built yet.
+     - pending (bp_offset_servo). Envelope at 0 and 0.1 nA over the mismatch seeds at
+       codes 4 and 31, planned with the servo.

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""Figures that the channel's benches cannot print themselves, read from their raw files."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pawl import measure, raw  # noqa: E402
+
+PERIODS = 4
+FULL_SCALE = 1e-9
+
+
+def printed(folder, name):
+    """A figure that the deck printed into run.log as 'name = number'."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no run log")
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise measure.MeasureError(f"{log}: the deck printed no '{name}'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+
+
+def vector(data, name, path):
+    if name not in data:
+        raise measure.MeasureError(f"{path}: no vector {name} (has {', '.join(sorted(data))})")
+    return data[name]
+
+
+def response(folder, name="ac.raw", sense="i(vbp_sense)"):
+    path = folder / name
+    data = raw.read(path)
+    return vector(data, "frequency", path), vector(data, sense, path)
+
+
+def ac(folder):
+    f0, q, gain = measure.bandpass(*response(folder))
+    return {"f0_hz": f0, "q": q, "gain_db": gain}
+
+
+def tune(folder):
+    low = measure.bandpass(*response(folder, "ac_code2.raw"))[0]
+    high = measure.bandpass(*response(folder, "ac_code16.raw"))[0]
+    return {"f0_code2_hz": low, "f0_code16_hz": high, "f0_ratio": high / low}
+
+
+def transient(folder, name):
+    path = folder / name
+    data = raw.read(path)
+    return data, path
+
+
+def thd(folder):
+    frequency = printed(folder, "tran_f0_hz")
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
+    return {"thd_db": measure.thd_db(time, vector(data, "i(vbp_sense)", path), frequency, PERIODS)}
+
+
+def noise(folder):
+    frequency, gain = response(folder)
+    peak_gain = float(max(abs(gain)))
+    path = folder / "noise.raw"
+    data = raw.read(path)
+    rms = measure.noise_rms(vector(data, "frequency", path), vector(data, "onoise_spectrum", path))
+    return {
+        "dr_db": measure.dynamic_range_db(FULL_SCALE, rms, peak_gain),
+        "noise_in_pa": rms / peak_gain * 1e12,
+        "noise_peak_gain": peak_gain,
+    }
+
+
+def channel(folder):
+    figures = {}
+    envelope = {}
+    for key, name in (("f0", "tran.raw"), ("4f0", "tran_4f0.raw")):
+        frequency = printed(folder, f"tran_{key}_hz")
+        data, path = transient(folder, name)
+        time = vector(data, "time", path)
+        envelope[key] = measure.mean(time, vector(data, "i(venv_sense)", path), frequency, PERIODS)
+        if key == "f0":
+            drive = vector(data, "i(vbp_sense)", path)
+            figures["rect_ratio"] = measure.rectifier_ratio(time, vector(data, "i(venv_sense)", path), drive, frequency, PERIODS)
+            figures["bp_peak_na"] = measure.harmonics(time, drive, frequency, PERIODS, 1)[0] * 1e9
+            figures["in_peak_na"] = measure.harmonics(time, vector(data, "i(vin_sense)", path), frequency, PERIODS, 1)[0] * 1e9
+            _, vcm = measure.window(time, vector(data, "vcm", path), frequency, PERIODS)
+            figures["vcm_ripple_mv"] = (vcm.max() - vcm.min()) * 1e3
+    if envelope["f0"] <= 0 or envelope["4f0"] <= 0:
+        raise measure.MeasureError(f"an envelope is not positive ({envelope['f0']:g}, {envelope['4f0']:g} A)")
+    figures["envelope_na"] = envelope["f0"] * 1e9
+    figures["envelope_4f0_na"] = envelope["4f0"] * 1e9
+    figures["rejection_db"] = 20 * math.log10(envelope["f0"] / envelope["4f0"])
+    return figures
+
+
+# Tolerances of settling: 2 mV on a state node, 5% of the final supply current.
+def startup(folder):
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
+    settled = {}
+    for name in ("z1", "z2", "f2", "bp"):
+        settled[name] = measure.settling_time(time, vector(data, name, path), 2e-3)
+    supply = -vector(data, "i(vdd_sense)", path)
+    settled["idd"] = measure.settling_time(time, supply, 0.05 * abs(supply[-1]))
+    _, last = measure.worst(settled, "max")
+    return {"settle_ms": last * 1e3} | {f"settle_{name}_ms": value * 1e3 for name, value in settled.items()}
+
+
+KINDS = {"ac": ac, "tune": tune, "thd": thd, "noise": noise, "channel": channel, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in KINDS:
+        print(f"usage: post.py {{{'|'.join(KINDS)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = KINDS[argv[1]](folder)
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

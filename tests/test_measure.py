@@ -1,0 +1,134 @@
+import math
+
+import numpy as np
+import pytest
+
+from pawl import measure
+
+
+def sine(frequency, periods, amplitude=1.0, third=0.0, points=6000, offset=0.0):
+    time = np.linspace(0, periods / frequency, points)
+    phase = 2 * np.pi * frequency * time
+    return time, offset + amplitude * np.sin(phase) + third * np.sin(3 * phase)
+
+
+# BAND-PASS
+def biquad(frequency, f0, q):
+    s = 1j * frequency / f0
+    return (s / q) / (s * s + s / q + 1)
+
+
+def test_bandpass_known_f0_and_q():
+    frequency = np.geomspace(50, 20e3, 800)
+    f0, q, gain = measure.bandpass(frequency, biquad(frequency, 1000, 2))
+    assert f0 == pytest.approx(1000, rel=1e-3)
+    assert q == pytest.approx(2, rel=2e-3)
+    assert gain == pytest.approx(0, abs=0.01)
+
+
+def test_bandpass_sees_half_gain_and_double_q():
+    frequency = np.geomspace(50, 20e3, 800)
+    f0, q, gain = measure.bandpass(frequency, 0.5 * biquad(frequency, 2000, 4))
+    assert f0 == pytest.approx(2000, rel=1e-3)
+    assert q == pytest.approx(4, rel=2e-3)
+    assert gain == pytest.approx(-6.02, abs=0.01)
+
+
+def test_bandpass_peak_at_edge_fails():
+    frequency = np.geomspace(2e3, 20e3, 100)
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.bandpass(frequency, biquad(frequency, 1000, 2))
+
+
+def test_bandpass_edge_outside_sweep_fails():
+    frequency = np.geomspace(900, 1100, 100)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.bandpass(frequency, biquad(frequency, 1000, 2))
+
+
+# THD
+def test_pure_sine_has_no_distortion():
+    time, signal = sine(1000, 8)
+    assert measure.thd_db(time, signal, 1000) < -80
+
+
+def test_known_third_harmonic():
+    time, signal = sine(1000, 8, amplitude=1e-9, third=10 ** (-30 / 20) * 1e-9)
+    assert measure.thd_db(time, signal, 1000) == pytest.approx(-30, abs=0.05)
+
+
+def test_third_harmonic_sign_does_not_matter_but_its_size_does():
+    time, plus = sine(1000, 8, third=0.01)
+    _, minus = sine(1000, 8, third=-0.01)
+    _, double = sine(1000, 8, third=0.02)
+    assert measure.thd_db(time, plus, 1000) == pytest.approx(measure.thd_db(time, minus, 1000), abs=0.01)
+    assert measure.thd_db(time, double, 1000) - measure.thd_db(time, plus, 1000) == pytest.approx(6.02, abs=0.02)
+
+
+def test_thd_needs_whole_periods():
+    time, signal = sine(1000, 2)
+    with pytest.raises(measure.MeasureError, match="periods"):
+        measure.thd_db(time, signal, 1000, periods=4)
+
+
+# ENVELOPE
+def test_full_wave_mean_is_two_over_pi():
+    time, signal = sine(1000, 8, amplitude=1e-9)
+    assert measure.mean(time, np.abs(signal), 1000) == pytest.approx(2 / np.pi * 1e-9, rel=1e-3)
+    assert measure.rectifier_ratio(time, np.abs(signal), signal, 1000) == pytest.approx(1, rel=1e-3)
+
+
+def test_half_wave_rectifier_ratio_is_half():
+    time, signal = sine(1000, 8, amplitude=2e-9)
+    assert measure.rectifier_ratio(time, np.maximum(signal, 0), signal, 1000) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_rectifier_ratio_ignores_drive_offset():
+    time, signal = sine(1000, 8, amplitude=1e-9)
+    _, shifted = sine(1000, 8, amplitude=1e-9, offset=0.3e-9)
+    assert measure.rectifier_ratio(time, np.abs(signal), shifted, 1000) == pytest.approx(1, rel=1e-3)
+
+
+# NOISE
+def test_white_noise_rms():
+    frequency = np.geomspace(10, 100e3, 300)
+    density = np.full_like(frequency, 1e-13)
+    assert measure.noise_rms(frequency, density, 100, 20e3) == pytest.approx(1e-13 * math.sqrt(19900), rel=1e-3)
+
+
+def test_noise_band_must_be_covered():
+    frequency = np.geomspace(200, 100e3, 300)
+    with pytest.raises(measure.MeasureError, match="cover"):
+        measure.noise_rms(frequency, np.ones_like(frequency), 100, 20e3)
+
+
+def test_dynamic_range_is_referred_by_the_gain():
+    assert measure.dynamic_range_db(1e-9, 10e-12, 1.0) == pytest.approx(40, abs=1e-9)
+    assert measure.dynamic_range_db(1e-9, 10e-12, 0.5) == pytest.approx(40 - 6.0206, abs=1e-3)
+    assert measure.dynamic_range_db(1e-9, 20e-12, 1.0) == pytest.approx(40 - 6.0206, abs=1e-3)
+
+
+# SETTLING AND WORST
+def test_settling_of_an_exponential():
+    time = np.linspace(0, 40e-3, 40001)
+    signal = 0.6 * (1 - np.exp(-time / 1e-3))
+    expected = 1e-3 * math.log(0.6 / 2e-3)
+    assert measure.settling_time(time, signal, 2e-3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_unsettled_signal_fails():
+    time = np.linspace(0, 10e-3, 1001)
+    with pytest.raises(measure.MeasureError, match="settled"):
+        measure.settling_time(time, time * 10, 2e-3)
+
+
+@pytest.mark.parametrize("order", [("f1", "f2"), ("f2", "f1")])
+def test_worst_picks_the_lowest_in_either_order(order):
+    values = dict(zip(order, (52.0, 61.0) if order[0] == "f1" else (61.0, 52.0)))
+    assert measure.worst(values, "min") == ("f1", 52.0)
+    assert measure.worst(values, "max") == ("f2", 61.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({}, "min")
