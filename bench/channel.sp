@@ -16,27 +16,30 @@ meas ac gain_peak max gain
 let edge = gain_peak/sqrt(2)
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=1
+
+* settle ten loop time constants 2Q/w0, then four whole periods at f0 and sixteen at 4 f0, T/200
 let tran_f0 = sqrt(f_low*f_high)
 let tran_4f0 = 4*tran_f0
+let settle = 10*4/(2*pi*tran_f0)
+let step_f0 = 1/(200*tran_f0)
+let stop_f0 = settle + 4/tran_f0
+let step_4f0 = 1/(200*tran_4f0)
+let stop_4f0 = settle + 16/tran_4f0
 echo "tran_f0_hz = $&tran_f0"
 echo "tran_4f0_hz = $&tran_4f0"
+set freq_f0 = "$&tran_f0"
+set freq_4f0 = "$&tran_4f0"
+set run_f0 = "$&step_f0 $&stop_f0 0 $&step_f0"
+set run_4f0 = "$&step_4f0 $&stop_4f0 0 $&step_4f0"
 
-* f0, settled for ten loop time constants, four whole periods at T/200
-alterparam fsig=$&tran_f0
+alterparam fsig=$freq_f0
 reset
-let period = 1/tran_f0
-let step = period/200
-let stop = 10*4/(2*pi*tran_f0) + 4*period
-tran $&step $&stop 0 $&step
+tran $run_f0
 write tran.raw i(vbp_sense) i(venv_sense) i(vin_sense) vcm
 
-* 4 f0, same settling and sixteen periods
-alterparam fsig=$&tran_4f0
+alterparam fsig=$freq_4f0
 reset
-let period = 1/tran_4f0
-let step = period/200
-let stop = 10*4/(2*pi*tran_f0) + 16*period
-tran $&step $&stop 0 $&step
+tran $run_4f0
 write tran_4f0.raw i(venv_sense)
 .endc
 .end

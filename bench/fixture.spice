@@ -1,5 +1,8 @@
 * Channel testbench fixture: code pins, PTAT reference, input source and envelope load
 
+* ngspice's default 1 pS across every junction is comparable to the pA node currents here
+.option gmin=1e-15
+
 * CODE PINS
 * each pin driven from vdd or vss through 10 kOhm
 .param bit0={code-2*floor(code/2)}
@@ -21,7 +24,7 @@ rcode4 drive4 code4 10k
 * PTAT REFERENCE
 * Iref0 sized once at tt for f0 = 1 kHz at code 4. The last factor only lets the pin
 * start from 0 V in the start-up run and is 1 within 1e-9 above 1 V.
-.param iref0=4.5n
+.param iref0=4.36n
 vref_sense iref iref_sink 0
 bref iref_sink vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref_sink,vss),0)/0.05))}
 

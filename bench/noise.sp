@@ -8,16 +8,14 @@ vdd_sense vdd 0 {vdd}
 hbp_noise bp_noise vss vbp_sense 1
 
 .control
-save i(vbp_sense) bp_noise
 ac dec 100 50 20k
 write ac.raw i(vbp_sense)
 
-noise v(bp_noise) iin lin 1991 100 20k 10000
-setplot noise1
+* spectrum, then the same band again with one summary for each device's share
+noise v(bp_noise) iin lin 1991 100 20k
+setplot previous
 write noise.raw onoise_spectrum
-setplot noise2
-let total_pa = onoise_total*1e12
-echo "noise_out_pa = $&total_pa"
-print onoise_total_*
+noise v(bp_noise) iin lin 1991 100 20k 10000
+write noise_total.raw
 .endc
 .end

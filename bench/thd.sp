@@ -12,16 +12,18 @@ meas ac gain_peak max gain
 let edge = gain_peak/sqrt(2)
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=1
-let tran_f0 = sqrt(f_low*f_high)
-echo "tran_f0_hz = $&tran_f0"
 
 * settle ten loop time constants 2Q/w0, then four whole periods at T/200
-alterparam fsig=$&tran_f0
+let tran_f0 = sqrt(f_low*f_high)
+let step_f0 = 1/(200*tran_f0)
+let stop_f0 = 10*4/(2*pi*tran_f0) + 4/tran_f0
+echo "tran_f0_hz = $&tran_f0"
+set freq_f0 = "$&tran_f0"
+set run_f0 = "$&step_f0 $&stop_f0 0 $&step_f0"
+
+alterparam fsig=$freq_f0
 reset
-let period = 1/tran_f0
-let step = period/200
-let stop = 10*4/(2*pi*tran_f0) + 4*period
-tran $&step $&stop 0 $&step
+tran $run_f0
 write tran.raw i(vbp_sense)
 .endc
 .end

@@ -71,11 +71,23 @@ def noise(folder):
     path = folder / "noise.raw"
     data = raw.read(path)
     rms = measure.noise_rms(vector(data, "frequency", path), vector(data, "onoise_spectrum", path))
+    contributors(folder / "noise_total.raw", peak_gain)
     return {
         "dr_db": measure.dynamic_range_db(FULL_SCALE, rms, peak_gain),
         "noise_in_pa": rms / peak_gain * 1e12,
         "noise_peak_gain": peak_gain,
     }
+
+
+def contributors(path, peak_gain, count=6):
+    """Print the devices that give most of the band's noise, referred to the input."""
+    data = raw.read(path)
+    device = re.compile(r"v\(onoise_total\.(m\.[^()]*?\.m[^.()]*)\)")
+    shares = {match[1]: float(abs(value[0])) for name, value in data.items() if (match := device.fullmatch(name))}
+    if not shares:
+        raise measure.MeasureError(f"{path}: no device noise totals")
+    for rank, name in enumerate(sorted(shares, key=shares.get, reverse=True)[:count], 1):
+        print(f"noise contributor {rank}: {name} {shares[name] / peak_gain * 1e12:.2f} pA rms at the input")
 
 
 def channel(folder):
@@ -91,7 +103,7 @@ def channel(folder):
             figures["rect_ratio"] = measure.rectifier_ratio(time, vector(data, "i(venv_sense)", path), drive, frequency, PERIODS)
             figures["bp_peak_na"] = measure.harmonics(time, drive, frequency, PERIODS, 1)[0] * 1e9
             figures["in_peak_na"] = measure.harmonics(time, vector(data, "i(vin_sense)", path), frequency, PERIODS, 1)[0] * 1e9
-            _, vcm = measure.window(time, vector(data, "vcm", path), frequency, PERIODS)
+            _, vcm = measure.window(time, vector(data, "v(vcm)", path), frequency, PERIODS)
             figures["vcm_ripple_mv"] = (vcm.max() - vcm.min()) * 1e3
     if envelope["f0"] <= 0 or envelope["4f0"] <= 0:
         raise measure.MeasureError(f"an envelope is not positive ({envelope['f0']:g}, {envelope['4f0']:g} A)")
@@ -107,7 +119,7 @@ def startup(folder):
     time = vector(data, "time", path)
     settled = {}
     for name in ("z1", "z2", "f2", "bp"):
-        settled[name] = measure.settling_time(time, vector(data, name, path), 2e-3)
+        settled[name] = measure.settling_time(time, vector(data, f"v({name})", path), 2e-3)
     supply = -vector(data, "i(vdd_sense)", path)
     settled["idd"] = measure.settling_time(time, supply, 0.05 * abs(supply[-1]))
     _, last = measure.worst(settled, "max")

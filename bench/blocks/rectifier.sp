@@ -1,0 +1,121 @@
+* rectifier block bench
+.include $ROOT/spice/rectifier.spice
+
+.param amp=1n freq=1k
+.csparam amp={amp}
+.csparam freq={freq}
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+bbias vdd ibias i=1.125n*(temper+273.15)/300.15
+
+* INPUT
+* vmid is moved to the quiescent level of in before the transients. The 10 GOhm then carries no
+* DC current and the idle figure is the rectifier's own.
+vmid mid 0 0.6
+rout mid in 10G
+isig mid in dc 0 sin(0 {amp} {freq})
+
+* The default gmin of 1 pS across every junction would put several pA of false leakage on the
+* pA-level nodes, which is more than the junctions leak even at 70 C.
+.option gmin=1e-15
+
+* DEVICE UNDER TEST
+xrectifier in env ibias vdd 0 rectifier
+
+* LOAD
+venv env load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set noaskquit
+save v(in) i(venv) i(vsupply) v(ibias)
+
+* QUIESCENT LEVEL
+alter rout = 1e18
+op
+let vq = v(in)
+let vbias = v(ibias)
+set vq = "$&vq"
+echo "vin_quiescent_v = $&vq"
+echo "vbias_v = $&vbias"
+
+* HALF-WAVE MATCHING
+alter @isig[dc] = 1e-9
+op
+let env_pos = i(venv)
+set env_pos = "$&env_pos"
+alter @isig[dc] = -1e-9
+op
+let match = 100*($env_pos/i(venv) - 1)
+echo "half_match_pct = $&match"
+alter @isig[dc] = 0
+alter vmid dc = $vq
+alter rout = 10e9
+
+* SILENCE
+alter @isig[sin] = [ 0 0 1k ]
+tran 20u 10m 0 20u
+let env_avg = -1e30
+let idd_avg = -1e30
+meas tran env_avg avg i(venv) from=5m to=10m
+meas tran idd_avg avg i(vsupply) from=5m to=10m
+if env_avg < -1e29
+  echo "error: idle measure failed"
+  quit 1
+end
+let idle = env_avg*1e9
+let idd = -idd_avg*1e9
+echo "env_idle_na = $&idle"
+echo "idd_na = $&idd"
+
+* SINE CASES
+* The first case is the deck's own amp and freq, the rest are fixed and carry a suffix.
+set peaks = ( $&amp 1e-9 1e-9 1e-10 1e-10 1e-10 )
+set freqs = ( $&freq 250 8e3 250 1e3 8e3 )
+set suffixes = ( none _250hz _8khz _small_250hz _small _small_8khz )
+let case = 1
+while case <= 6
+  set case = "$&case"
+  set peak = $peaks[$case]
+  set freq = $freqs[$case]
+  set suffix = $suffixes[$case]
+  alter @isig[sin] = [ 0 $peak $freq ]
+  let period = 1/$freq
+  let step = period/250
+  let start = 5*period
+  let stop = 15*period
+  set step = "$&step"
+  set start = "$&start"
+  set stop = "$&stop"
+  tran $step $stop 0 $step
+  let env_avg = -1e30
+  let vin_max = -1e30
+  let vin_min = 1e30
+  meas tran env_avg avg i(venv) from=$start to=$stop
+  meas tran vin_max max v(in) from=$start to=$stop
+  meas tran vin_min min v(in) from=$start to=$stop
+  if env_avg < -1e29 | vin_max < -1e29 | vin_min > 1e29
+    echo "error: measure failed in case $case"
+    quit 1
+  end
+  let mean = env_avg*1e9
+  let ratio = env_avg/(2*$peak/pi)
+  let swing = vin_max - $vq
+  if $vq - vin_min > swing
+    let swing = $vq - vin_min
+  end
+  if $case = 1
+    echo "env_mean_na = $&mean"
+    echo "rect_ratio = $&ratio"
+    echo "vin_swing_v = $&swing"
+  else
+    echo "env_mean{$suffix}_na = $&mean"
+    echo "rect_ratio{$suffix} = $&ratio"
+    echo "vin_swing{$suffix}_v = $&swing"
+  end
+  let case = $case + 1
+end
+quit 0
+.endc
+.end

@@ -1,0 +1,88 @@
+* Two-CFTA current-mode band-pass biquad with the grounded Q conductance
+.subckt biquad_core in bp lp bpq ibn vref vdd vss
+
+* BIAS LINES
+* ibn is the vbn line. Every core current is a copy of it, so the follower bandwidth tracks f0.
+* The vbn and vbp units are 12/15 wide rather than longer, because L = 30 lies outside the
+* model bins. A reference error moves the class-A source of both followers together, and with
+* 6/15 units it took the worst of ten tt seeds to -31.9 dB THD.
+xibn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit of the vbn line
+
+* VBP REFERENCE
+* The diode pair sits under the follower's cascode, and its nfet leg under a vbnc cascode,
+* so both see the drain voltages of the devices they set. Uncascoded, the two drain effects
+* left the follower source 1% to 5% above its sink, depending on the corner.
+xlegp legp ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlegpc1 vbp vbnc legp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two turnaround cascodes at twice the current
+xlegpc2 vbp vbnc legp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascp vbp vbpc srcp vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of the follower cascode
+xdiodep1 srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two vbp units of I_B/2
+xdiodep2 srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* VBPC REFERENCE
+* The cascode line sits one weak diode below vdd. W/L of 0.1 against the cascode's 3 leaves the
+* follower source about 0.15 V of drain-source voltage.
+xlegc legc ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlegcc1 vbpc vbnc legc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlegcc2 vbpc vbnc legc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiodec vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VBNC REFERENCE
+* The foot of the stack copies the follower's aux-amp device at its current density, so the
+* sources of the vbnc cascodes sit at the f-node level. Every cascoded nfet copy then sees
+* the drain voltage of the class-A sinks, and the remaining drain effect cancels.
+xsrcn1 srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsrcn2 srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcascn vbnc vbpc srcn vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xstackc1 vbnc vbnc stack vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstackc2 vbnc vbnc stack vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstack1 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four aux-amp devices at I_B
+xstack2 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstack3 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstack4 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VREF LOAD
+* The pair tails swing with z and pull on vref through the gate capacitance of the inn
+* devices. Sinking 2 I_B from vref sets the DAC's follower impedance low enough (about 3 MOhm
+* at code 4) and scales it with code, so the error stays the same share at every f0.
+xvrefsink1 vref ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xvrefsink2 vref ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* FILTER
+xcfta1 in z1 f2 bpq vref ibn vbp vbpc vbnc vdd vss cfta
+xcfta2 f2 z2 lp in vref ibn vbp vbpc vbnc vdd vss cfta
+xgmq z1 vref bp z1 vbp vbnc vbpc vdd vss gm_q
+
+* PHASE LEAD
+* The mirror poles of OTA1 and OTA2 lag about 3 degrees each at f0, which lifts Q by a
+* quarter. A capacitor from z1 to f2 adds a lead of Cff/C1 at f0 at every code, cancelling it.
+xclead z1 f2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 ; 1.16 pF
+
+* INTEGRATING CAPACITORS
+* Six 30 x 27.5 um units make 10.0 pF at nominal.
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc1c z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc1d z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc1e z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc1f z1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
+
+* WIRE LOADS (estimated)
+cwire_in in vss 20f
+cwire_z1 z1 vss 20f
+cwire_z2 z2 vss 20f
+cwire_f2 f2 vss 20f
+cwire_bp bp vss 10f
+cwire_lp lp vss 10f
+cwire_bpq bpq vss 10f
+cwire_vbp vbp vss 30f
+cwire_vbpc vbpc vss 20f
+cwire_vbnc vbnc vss 30f
+cwire_ibn ibn vss 30f
+.ends biquad_core

@@ -1,0 +1,6 @@
+* Current follower driving the transconductor, z is the ota's + input
+.subckt cfta f z xp xn vref vbn vbp vbpc vbnc vdd vss
+xcf f z loop loop vbn vbp vbpc vdd vss cf
+xota z vref xp xn vbp vbnc vdd vss ota
+cwire_loop loop vss 2f ; wire load
+.ends cfta

@@ -1,0 +1,37 @@
+* pawl_biquad channel: filter core, bias DAC, envelope rectifier and spare-output ties
+
+.include biquad_core.spice
+.include cfta.spice
+.include cf.spice
+.include ota.spice
+.include gm_q.spice
+.include bias_dac.spice
+.include rectifier.spice
+
+* The band-pass net is split into bp and bp_rect so that a testbench can read the current
+* into the rectifier through an ammeter. pawl_biquad joins the two.
+.subckt pawl_channel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect vdd vss
+xcore in bp lp bpq ibias vref vdd vss biquad_core
+xdac iref code0 code1 code2 code3 code4 ibias vcm vref lp bpq irect vdd vss bias_dac
+xrect bp_rect env irect vdd vss rectifier
+
+* SPARE OUTPUT TIES
+* 3 nA class-A leg from the DAC into each diode, so a spare output never floats
+xtie_lp lp lp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtie_bpq bpq bpq vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+* estimated routing between the blocks
+cwire_bp bp vss 20f
+cwire_bp_rect bp_rect vss 5f
+cwire_ibias ibias vss 20f
+cwire_vref vref vss 20f
+cwire_vcm vcm vss 10f
+cwire_irect irect vss 10f
+cwire_lp lp vss 10f
+cwire_bpq bpq vss 10f
+.ends
+
+.subckt pawl_biquad in vcm env iref code0 code1 code2 code3 code4 lp bpq vdd vss
+xchannel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp vdd vss pawl_channel
+.ends

@@ -1,0 +1,66 @@
+.subckt rectifier in env ibias vdd vss
+
+* BIAS DIVIDER
+* Ratios use repeated unit devices because narrow and short devices carry a different
+* current per square at each corner.
+xdivide_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xdivide1 feed ibias divide1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight in series for ibias/8
+xdivide2 divide1 ibias divide2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide3 divide2 ibias divide3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide4 divide3 ibias divide4 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide5 divide4 ibias divide5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide6 divide5 ibias divide6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide7 divide6 ibias divide7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide8 divide7 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xfeed1 gate_n feed feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six in series for ibias/48
+xfeed2 feed1 feed feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed3 feed2 feed feed3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed4 feed3 feed feed4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed5 feed4 feed feed5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed6 feed5 feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+
+* REPLICA STACK
+xreplica_n1 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in parallel against one xcg_n
+xreplica_n2 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_n3 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_n4 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p1 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in parallel against one xcg_p
+xreplica_p2 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p3 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p4 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+
+* CLASS-AB INPUT
+* Capacitance on in costs envelope at 8 kHz, because the crossover slews it by about 0.3 V with no
+* device conducting. The input devices are therefore single units with their bulks on the rails.
+xcg_n neg gate_n in vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
+xcg_p pos vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
+
+* MIRRORS
+* Every mirror side is a main device under a cascode sixteen times stronger on the same gate, so both
+* main devices see the same small Vds. Plain mirrors gain 8% a stage from the Vds difference at every L.
+* negative half
+xneg_in_main neg_in_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xneg_in_cascode neg neg neg_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xneg_out_main neg_out_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xneg_out_cascode env neg neg_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+* positive half
+xpos_in_main pos_in_inner pos vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xpos_in_cascode pos pos pos_in_inner vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xpos_out_main pos_out_inner pos vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xpos_out_cascode turn pos pos_out_inner vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xturn_in_main turn_in_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xturn_in_cascode turn turn turn_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xturn_out_main turn_out_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
+xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+
+* WIRE LOADS
+cwire_in in vss 5f $ estimated wire
+cwire_env env vss 5f $ estimated wire
+cwire_neg neg vss 3f $ estimated wire
+cwire_pos pos vss 3f $ estimated wire
+cwire_turn turn vss 3f $ estimated wire
+cwire_gate_n gate_n vss 3f $ estimated wire
+cwire_mid mid vss 2f $ estimated wire
+
+.ends rectifier
