@@ -31,9 +31,14 @@ xdiodec vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 * The foot of the stack copies the follower's aux-amp device at its current density, so the
 * sources of the vbnc cascodes sit at the f-node level. Every cascoded nfet copy then sees
 * the drain voltage of the class-A sinks, and the remaining drain effect cancels.
-xsrcn1 srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsrcn2 srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xcascn vbnc vbpc srcn vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The stack is fed from its own plain turnaround off ibn. Fed from vbp through a vbpc
+* cascode, it formed a loop with the cascoded vbp and vbpc legs that stayed off after a
+* supply ramp at ff_hot.
+xlegn vbps ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdiodes1 vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two vbp units of I_B/2
+xdiodes2 vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsrcn1 vbnc vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsrcn2 vbnc vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xstackc1 vbnc vbnc stack vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstackc2 vbnc vbnc stack vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstack1 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four aux-amp devices at I_B
@@ -83,6 +88,7 @@ cwire_lp lp vss 10f
 cwire_bpq bpq vss 10f
 cwire_vbp vbp vss 30f
 cwire_vbpc vbpc vss 20f
+cwire_vbps vbps vss 10f
 cwire_vbnc vbnc vss 30f
 cwire_ibn ibn vss 30f
 .ends biquad_core

@@ -11,10 +11,13 @@ bbias vdd ibias i=1.125n*(temper+273.15)/300.15
 
 * INPUT
 * vmid is moved to the quiescent level of in before the transients. The 10 GOhm then carries no
-* DC current and the idle figure is the rectifier's own.
+* DC current and the idle figure is the rectifier's own. The source is the band-pass output of the
+* filter (10 GOhm and 40 fF), and vin reads the current that actually reaches in.
 vmid mid 0 0.6
-rout mid in 10G
-isig mid in dc 0 sin(0 {amp} {freq})
+rout source mid 10G
+csource source mid 40f
+isig mid source dc 0 sin(0 {amp} {freq})
+vin source in 0
 
 * The default gmin of 1 pS across every junction would put several pA of false leakage on the
 * pA-level nodes, which is more than the junctions leak even at 70 C.
@@ -29,7 +32,7 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 
 .control
 set noaskquit
-save v(in) i(venv) i(vsupply) v(ibias)
+save v(in) i(vin) i(venv) i(vsupply) v(ibias)
 
 * QUIESCENT LEVEL
 alter rout = 1e18
@@ -83,6 +86,9 @@ while case <= 6
   alter @isig[sin] = [ 0 $peak $freq ]
   let period = 1/$freq
   let step = period/250
+  if $case = 1
+    let step = period/2000
+  end
   let start = 5*period
   let stop = 15*period
   set step = "$&step"
@@ -105,14 +111,43 @@ while case <= 6
   if $vq - vin_min > swing
     let swing = $vq - vin_min
   end
+  let pp = vin_max - vin_min
   if $case = 1
     echo "env_mean_na = $&mean"
     echo "rect_ratio = $&ratio"
     echo "vin_swing_v = $&swing"
+    echo "vin_pp_v = $&pp"
+
+    * THD of the current into in, harmonics 2 to 10 over the same whole periods
+    linearize i(vin)
+    let inside = (time ge $start) * (time lt $stop)
+    let weight = mean(inside)
+    let harmonic = 1
+    let fundamental = 0
+    let distortion = 0
+    while harmonic <= 10
+      let phase = 2*pi*harmonic*$freq*time
+      let real = 2*mean(inside*i(vin)*cos(phase))/weight
+      let imag = 2*mean(inside*i(vin)*sin(phase))/weight
+      let power = real^2 + imag^2
+      if harmonic = 1
+        let fundamental = power
+      else
+        let distortion = distortion + power
+      end
+      let harmonic = harmonic + 1
+    end
+    if fundamental <= 0
+      echo "error: THD found no fundamental"
+      quit 1
+    end
+    let thd = 10*log10(distortion/fundamental)
+    echo "thd_db = $&thd"
   else
     echo "env_mean{$suffix}_na = $&mean"
     echo "rect_ratio{$suffix} = $&ratio"
     echo "vin_swing{$suffix}_v = $&swing"
+    echo "vin_pp{$suffix}_v = $&pp"
   end
   let case = $case + 1
 end

@@ -52,6 +52,15 @@ def tune(folder):
     return {"f0_code2_hz": low, "f0_code16_hz": high, "f0_ratio": high / low}
 
 
+def codes(folder):
+    figures = {}
+    for code in (1, 16, 31):
+        f0, q, _ = measure.bandpass(*response(folder, f"ac_code{code}.raw"))
+        figures[f"f0_code{code}_hz"] = f0
+        figures[f"q_code{code}"] = q
+    return figures
+
+
 def transient(folder, name):
     path = folder / name
     data = raw.read(path)
@@ -126,7 +135,7 @@ def startup(folder):
     return {"settle_ms": last * 1e3} | {f"settle_{name}_ms": value * 1e3 for name, value in settled.items()}
 
 
-KINDS = {"ac": ac, "tune": tune, "thd": thd, "noise": noise, "channel": channel, "startup": startup}
+KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup}
 
 
 def main(argv):
