@@ -74,7 +74,7 @@ xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * F2: OTA1 X+ ON F, THE LEAD CAPACITOR TO Z1 (AC GROUND HERE)
 .subckt f2load f vref vbp vbnc vdd
 cwire_f2 f 0 20f
-xclead vref f sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xclead vref f sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 xota vref vref f tie vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,8 +7,8 @@
 xtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 180 um²
 
 * INPUT PAIR
-xinp d1 inp cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 40 um², σ(Vos) 1.3 mV
-xinn d2 inn cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xinp d1 inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 80 um², σ(Vos) 0.9 mV
+xinn d2 inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * DIODE LOADS
 xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um², σ 0.8 mV

@@ -8,10 +8,12 @@ xtail2 cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58
 * INPUT PAIR
 * Each side is two gm_q pair devices, so both transconductors run at the same current density.
 * L = 1 keeps the subthreshold slope nearly constant from code 1 to 31 (longer pfets drift by 25%).
-xinp1 d1 inp cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 2 x 40 um² a side, σ(Vos) 0.9 mV
-xinp2 d1 inp cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xinn1 d2 inn cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xinn2 d2 inn cs cs sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* W = 80 keeps the pair deeper in weak inversion at code 16. At W = 40, f0(16)/f0(2) read
+* 6.99 at ss_cold.
+xinp1 d1 inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 2 x 80 um² a side, σ(Vos) 0.6 mV
+xinp2 d1 inp cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinn1 d2 inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xinn2 d2 inn cs cs sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * DIODE LOADS
 xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um², σ 0.8 mV
