@@ -26,3 +26,49 @@ Rectifier
 - The quiescent current came out 2 to 10 times off target when ratios were set by W/L between
   unlike geometries, because current per square differs between narrow, wide, short and long
   devices, and differently at each corner. Every ratio is now made of repeated identical units.
+
+Filter core
+-----------
+
+- The gm_q tail built as two units in series gave 0.6 of the OTA tail, not 0.5. Tails are now
+  parallel units only (gm ratio 1.96 at tt).
+- The loop bench read T = -1 at every frequency because its voltage- and current-injection
+  copies shared bias lines, which carried the 1 A injection across. Each copy has its own lines.
+- A pfet of W = 1 and L = 20 um stops ngspice at ss (model bin with a negative Pclm). W = 2 um.
+- The aux load of W = 3 and L = 15 um gave 1.8 nA instead of 1.125 nA (narrow-width effect),
+  so the loop's unity gain was 14.7 kHz with 51 degrees. W = 2, L = 20 um with a larger
+  compensation capacitor.
+- The mirror poles of OTA1 and OTA2 lag about 3 degrees each at f0 and lifted Q by a quarter.
+  The large devices that matching asks for keep the mirror nodes at 20 to 30 f0, not 100 f0. A
+  lead capacitor from z1 to f2 cancels the lag at every code.
+- The pfet's slope factor drifts with current at L ≥ 2 um, which gave f0(16)/f0(2) of about
+  6.4. The pairs are L = 1 um. At W = 40 um the ratio still read 6.99 at ss_cold, so the pairs
+  are W = 80 um now (7.18), and the lead capacitor grew from 1.16 to 1.41 pF to hold Q.
+- The OTA had a systematic offset of -2.4 mV. The turnaround nfets had their drains at about
+  1 V against 0.37 V on their diodes. They are cascoded from a vbnc line.
+- The followers' class-A source and sink differed by 1 to 5% depending on the corner, because
+  the vbp diode and its leg sat at other drain voltages than the follower's devices. The
+  references are now cascoded like the devices they set, and the foot of the vbnc stack copies
+  the aux-amp device, so all cascoded copies sit at the f-node level.
+- Mismatch of the shared references moved both followers' sources together (THD -31.9 dB at
+  the worst seed of the core bench). The vbn and vbp units doubled in area to 12/15.
+- At ff_hot the supply ramp left the core off (z1 and z2 stayed near 0 V, start-up 31.6 ms).
+  vbnc was fed from vbp through a vbpc cascode while the vbp and vbpc legs were cascoded from
+  vbnc, so the all-off state was stable. The vbnc stack now has its own plain turnaround
+  off ibn (+1 I_B), and the channel settles in 9 to 14 ms.
+
+Channel
+-------
+
+- The channel read Q = 2.35 at tt where the core bench, with an ideal vref, read 2.05. The
+  pair tails swing with z and pull vref through the inn devices' gate capacitance, and the
+  DAC's vref follower ran at 0.6 nA (about 56 MOhm), so vref carried 4.8% of the z swing. The
+  core now sinks 2 I_B from vref and the DAC's follower is 14 times wider to keep its level.
+  The follower's impedance scales with code, so the fix holds at every f0 (Q 2.12 at tt).
+- THD of the band-pass current into the rectifier reads -29.8 dB at tt and -27.8 dB at ff_hot.
+  HD3 and HD5 are about equal, the signature of a crossover. The rectifier input jumps about
+  0.3 V at each zero crossing and the charge of the bp net's capacitance is taken from the
+  current. With the bp wire load at 0 fF the core alone reads -36 dB, with 60 fF -28 dB.
+  Cascoding gm_q's x+ outputs did not change it. A regulated class-AB rectifier input
+  oscillated, and with Miller compensation it was too slow to cross the dead zone. The row
+  stays open.

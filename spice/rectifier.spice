@@ -1,17 +1,37 @@
 .subckt rectifier in env ibias vdd vss
 
+* BIAS REFERENCES
+* Every class-A, aux and divider current is a copy of this one unit geometry, because the
+* source/sink imbalance reaches the rectifier as an input offset.
+xbias_n ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 120 um2 unit, sigma near 1% a unit
+xbias_leg bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the pfet reference
+xbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+
+* INPUT FOLLOWER
+* in is held by the regulated loop, so the dead-zone jump of the class-AB stage lands on fol.
+xfollow fol gate in vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, gm near 95 nS at 3.4 nA
+xaux gate in raise vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ aux amp
+xraise raise raise vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts in above the driver's cascode
+xaux_load gate bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 1.1 nA
+xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF, dominant pole of the loop
+xsink1 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3.4 nA against 2 nA peaks
+xsink2 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsink3 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsource1 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units matching the sink
+xsource2 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsource3 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+
 * BIAS DIVIDER
 * Ratios use repeated unit devices because narrow and short devices carry a different
 * current per square at each corner.
-xdivide_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xdivide1 feed ibias divide1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight in series for ibias/8
-xdivide2 divide1 ibias divide2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide3 divide2 ibias divide3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide4 divide3 ibias divide4 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide5 divide4 ibias divide5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide6 divide5 ibias divide6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide7 divide6 ibias divide7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xdivide8 divide7 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xdivide1 feed ibias divide1 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight big units in series for ibias/8
+xdivide2 divide1 ibias divide2 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide3 divide2 ibias divide3 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide4 divide3 ibias divide4 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide5 divide4 ibias divide5 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide6 divide5 ibias divide6 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide7 divide6 ibias divide7 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xdivide8 divide7 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xfeed1 gate_n feed feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six in series for ibias/48
 xfeed2 feed1 feed feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
@@ -33,8 +53,8 @@ xreplica_p4 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 * CLASS-AB INPUT
 * Capacitance on in costs envelope at 8 kHz, because the crossover slews it by about 0.3 V with no
 * device conducting. The input devices are therefore single units with their bulks on the rails.
-xcg_n neg gate_n in vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
-xcg_p pos vss in vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
+xcg_n neg gate_n fol vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
+xcg_p pos vss fol vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
 
 * MIRRORS
 * Every mirror side is a main device under a cascode sixteen times stronger on the same gate, so both
@@ -56,6 +76,9 @@ xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 a
 
 * WIRE LOADS
 cwire_in in vss 5f $ estimated wire
+cwire_fol fol vss 3f $ estimated wire
+cwire_gate gate vss 3f $ estimated wire
+cwire_bias_p bias_p vss 3f $ estimated wire
 cwire_env env vss 5f $ estimated wire
 cwire_neg neg vss 3f $ estimated wire
 cwire_pos pos vss 3f $ estimated wire

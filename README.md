@@ -1,0 +1,62 @@
+# pawl_biquad
+
+pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws about 91 nA at code 4.
+
+```
+   in (f1) ──►[CF1]── z1 ─┬─ C1 10 pF
+               ▲          ├─ gm_q x- (G1 = gm/2, to vref)       z1 ──┤├── f2  lead 1.4 pF
+               │          └─►[OTA1] x+ ──► f2 ──►[CF2]── z2 ─┬─ C2 10 pF
+               │                                             └─►[OTA2]
+               └──────────────────────────── x- ◄──────────────────┘
+   gm_q x+ = bp ──►[rectifier]──► env ──► accelerator input mirror
+   iref, code[4:0] ──►[bias_dac]──► ibias = code·Iref/4 ──► every core current (tails, followers)
+                                 ──► vref, vcm, spare-output ties, rectifier bias
+```
+
+With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31.
+
+## Results
+
+Schematic transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Figures from `signoff run signoff/pawl_biquad.toml`, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
+
+RESULTS_TABLE
+
+Rows q_code1, q_code16 and q_code31 are the project's own. Open items, with their reasons, are in signoff/pending.
+
+## Blocks
+
+| block | file | contents |
+| --- | --- | --- |
+| cf | spice/cf.spice | common-gate follower with its regulated-cascode loop and compensation capacitor |
+| ota | spice/ota.spice | PMOS-input pair, diode loads, cascoded turnarounds, x+ and x- outputs |
+| cfta | spice/cfta.spice | cf driving ota |
+| gm_q | spice/gm_q.spice | the grounded conductance G1 with its cascoded copy output bp |
+| biquad_core | spice/biquad_core.spice | two cfta, gm_q, C1, C2, the lead capacitor and the bias-line references |
+| bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
+| rectifier | spice/rectifier.spice | class-AB current-mirror full-wave rectifier |
+| pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
+
+| pin | direction | function |
+| --- | --- | --- |
+| in | current in | signal input, held at the f-node level |
+| vcm | out | replica of the f-node level, DC return of the source resistance |
+| env | current out | envelope current into the accelerator's input mirror |
+| iref | current in | PTAT reference pulled out of the pin, 4.49 nA at 27 C |
+| code0 … code4 | in | static binary code, f0 = code × 250 Hz |
+| lp, bpq | current out | spare outputs, held by 3.4 nA class-A ties |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The bench reference Iref0 was sized once at tt: with 4.36 nA the ac bench read 972 Hz at code 4, and since f0 is proportional to the bias we set Iref0 = 4.49 nA, which reads 1000 Hz. The channel bench prints iref_na at each corner and shows that the reference follows the corner's temperature.
+
+## Use
+
+- `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
+- `make check` runs the tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
+- `make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold` runs one block bench outside signoff.
+
+The project needs ngspice, the SKY130 kit under $PDK_ROOT, python3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan and the test or run that covers each finding.
+- doc/failures.rst: design failures met, with cause and fix.
