@@ -6,8 +6,8 @@ PYTHON ?= python3
 
 # Band-pass f0 and Q from .ac, and the envelope from a transient, at tt
 typ:
-	signoff sim signoff/pawl_biquad.toml ac --corner tt | grep -E '^ *(f0_hz|q|gain_db) *='
-	signoff sim signoff/pawl_biquad.toml channel --corner tt | grep -E '^ *(envelope_na|rejection_db|rect_ratio|in_peak_na|vcm_ripple_mv|iref_na) *='
+	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 0 | grep -E '^(ac tt|row)'
+	signoff sim signoff/pawl_biquad.toml channel --corner tt --samples 0 | grep -E '^(channel tt|row)'
 
 check: test signoff
 

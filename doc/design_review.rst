@@ -61,7 +61,8 @@ test or run that covers it. A run planned for a later step says so.
    * - R8
      - q at tt. Large mirror devices put mirror poles near 90 f0 and add about 6% to Q.
      - eats margin
-     - Mirror nodes at 100 f0 or more at code 4.
+     - Mirror nodes at 100 f0 or more at code 4. The matching areas allow only 20 to 30 f0, so a
+       lead capacitor from z1 to f2 cancels the mirror lag instead.
      - q and q_mismatch rows
    * - R9
      - Follower loop on f1. Unity gain at 5 kHz cannot give a loop gain of 8 at 1 kHz.
@@ -74,7 +75,7 @@ test or run that covers it. A run planned for a later step says so.
      - misses the constant-Q requirement above code 16
      - The follower's class-A legs and aux amp are mirrored from the same code-scaled line
        as the transconductor tails, so the follower's bandwidth follows f0.
-     - ac bench at codes 1, 16 and 31 (see the closing table of the channel datasheet)
+     - the project's own rows q_code1, q_code16 and q_code31 (codes bench, every corner)
    * - C2
      - DC offset of bp. gm_q's offset Vos1 - Vosq + ΔI2/gm1 is 2.6 mV at one sigma, 80 pA at
        code 4. The mean of abs(Ios + a sin) equals abs(Ios) while a < abs(Ios), so tones below

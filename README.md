@@ -54,7 +54,7 @@ The bench reference Iref0 was sized once at tt: with 4.36 nA the ac bench read 9
 - `make check` runs the tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
 - `make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold` runs one block bench outside signoff.
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT, python3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
