@@ -27,6 +27,14 @@ Rectifier
   unlike geometries, because current per square differs between narrow, wide, short and long
   devices, and differently at each corner. Every ratio is now made of repeated identical units.
 
+- The follower front end's common-gate device had no drain-source voltage at ss_cold when a
+  diode in the aux amp's source lifted the input by 0.26 to 0.35 V. The aux amp is now a long,
+  narrow series device, which lifts the input to 0.42 to 0.52 V.
+- Its class-A source and sink were 6% apart (idle envelope 0.19 to 0.47 nA), because series
+  stacks of units do not halve exactly and plain mirrors shift with drain voltage. Parallel
+  units only, each under a self-cascode, bring the nominal idle to 15 to 30 pA.
+- An nfet of W = 0.42 and L = 20 um has no valid model at ss. Four W = 1, L = 20 um in series.
+
 Filter core
 -----------
 
@@ -65,10 +73,13 @@ Channel
   DAC's vref follower ran at 0.6 nA (about 56 MOhm), so vref carried 4.8% of the z swing. The
   core now sinks 2 I_B from vref and the DAC's follower is 14 times wider to keep its level.
   The follower's impedance scales with code, so the fix holds at every f0 (Q 2.12 at tt).
-- THD of the band-pass current into the rectifier reads -29.8 dB at tt and -27.8 dB at ff_hot.
-  HD3 and HD5 are about equal, the signature of a crossover. The rectifier input jumps about
-  0.3 V at each zero crossing and the charge of the bp net's capacitance is taken from the
-  current. With the bp wire load at 0 fF the core alone reads -36 dB, with 60 fF -28 dB.
-  Cascoding gm_q's x+ outputs did not change it. A regulated class-AB rectifier input
-  oscillated, and with Miller compensation it was too slow to cross the dead zone. The row
-  stays open.
+- THD of the band-pass current into the rectifier read -29.8 dB at tt and -27.8 dB at ff_hot,
+  with HD3 and HD5 about equal, the signature of a crossover. The class-AB rectifier's input
+  jumped about 0.3 V at each zero crossing, and the charge of the bp net's capacitance was taken
+  from the current (the core alone read -36 dB with 0 fF on bp and -28 dB with 60 fF).
+  Cascoding gm_q's x+ outputs did not change it. A regulated class-AB stage whose amplifier
+  drove the output gates oscillated, and with Miller compensation it was too slow to cross the
+  dead zone. The fix is a regulated current follower in front of the class-AB stage, like the
+  filter's own followers, so the jump happens on an internal node of a few fF while the input
+  moves 1.4 mV peak to peak. The channel now reads -36.8 dB at tt and -34.1 dB at the worst
+  mismatch seed.

@@ -40,7 +40,8 @@ def main(values_path):
             continue
 
         def margin(value):
-            return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+            bounds = [value - row["min"]] if "min" in row else []
+            return min(bounds + ([row["max"] - value] if "max" in row else []))
 
         where, value = min(found, key=lambda item: margin(item[1]))
         if margin(value) >= 0:

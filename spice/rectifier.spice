@@ -3,23 +3,41 @@
 * BIAS REFERENCES
 * Every class-A, aux and divider current is a copy of this one unit geometry, because the
 * source/sink imbalance reaches the rectifier as an input offset.
-xbias_n ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 120 um2 unit, sigma near 1% a unit
-xbias_leg bias_p ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, feeds the pfet reference
-xbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xbias_n xbias_n_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 120 um2 unit for class-A matching
+xbias_n_cascode ibias ibias xbias_n_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xbias_leg xbias_leg_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit into the pfet reference
+xbias_leg_cascode bias_p ibias xbias_leg_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xbias_p xbias_p_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+* Each unit sits under a cascode sixty times stronger on its own gate, so every main device sees
+* the same Vds of about 70 mV. Without it the class-A offset was 6% at tt.
+* Series stacks of these units do not divide by exactly two (13% off at tt and worse at the corners),
+* so the class-A chain uses parallel units only.
 
 * INPUT FOLLOWER
 * in is held by the regulated loop, so the dead-zone jump of the class-AB stage lands on fol.
 xfollow fol gate in vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, gm near 95 nS at 3.4 nA
-xaux gate in raise vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ aux amp
-xraise raise raise vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts in above the driver's cascode
-xaux_load gate bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, 1.1 nA
-xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 80 fF, dominant pole of the loop
-xsink1 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3.4 nA against 2 nA peaks
-xsink2 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xsink3 in ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xsource1 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units matching the sink
-xsource2 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xsource3 fol bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+* A narrow, long composite device lifts in towards 0.5 V, above the sources of the driver's cascode.
+* W = 0.42 has no valid model at ss (negative pclm), so W = 1 is used.
+xaux1 gate in aux1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aux amp, four in series
+xaux2 aux1 in aux2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+xaux3 aux2 in aux3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+xaux4 aux3 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+xaux_load1 aux_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, about ibias/2
+xaux_load2 gate bias_p aux_inner vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, dominant pole of the loop
+xsink1 xsink1_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3.4 nA against 2 nA peaks
+xsink1_cascode in ibias xsink1_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsink2 xsink2_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsink2_cascode in ibias xsink2_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsink3 xsink3_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsink3_cascode in ibias xsink3_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource1 xsource1_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units matching the sink
+xsource1_cascode fol bias_p xsource1_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource2 xsource2_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsource2_cascode fol bias_p xsource2_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource3 xsource3_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
+xsource3_cascode fol bias_p xsource3_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
 
 * BIAS DIVIDER
 * Ratios use repeated unit devices because narrow and short devices carry a different
@@ -33,12 +51,15 @@ xdivide6 divide5 ibias divide6 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2
 xdivide7 divide6 ibias divide7 vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
 xdivide8 divide7 ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
 xfeed_diode feed feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xfeed1 gate_n feed feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ six in series for ibias/48
+xfeed1 gate_n feed feed1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nine in series, about ibias/48 against the big-unit divider
 xfeed2 feed1 feed feed2 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 xfeed3 feed2 feed feed3 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 xfeed4 feed3 feed feed4 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 xfeed5 feed4 feed feed5 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
-xfeed6 feed5 feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed6 feed5 feed feed6 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed7 feed6 feed feed7 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed8 feed7 feed feed8 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
+xfeed9 feed8 feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 
 * REPLICA STACK
 xreplica_n1 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in parallel against one xcg_n

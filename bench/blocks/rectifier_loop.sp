@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 bbias vdd ibias i=1.125n*(temper+273.15)/300.15
 
 * INPUT
-* A small current step on top of a held DC level. The overshoot of v(in) gives the phase margin of
-* the follower loop with the 40 fF of the band-pass output on in.
+* A small current step on top of a held DC level. The overshoot of the current that gets past the
+* 40 fF of the band-pass output, i(vin), gives the phase margin of the follower loop.
 .param level=0
 vmid mid 0 0.6
 rout source mid 1e18
@@ -28,13 +28,11 @@ op
 let vin_v = v(in)
 let vfol_v = v(xrectifier.fol)
 let vgate_v = v(xrectifier.gate)
-let vraise_v = v(xrectifier.raise)
 let vneg_v = v(xrectifier.neg)
 let idd = -i(vsupply)*1e9
 echo "vin_v = $&vin_v"
 echo "vfol_v = $&vfol_v"
 echo "vgate_v = $&vgate_v"
-echo "vraise_v = $&vraise_v"
 echo "vneg_v = $&vneg_v"
 echo "idd_op_na = $&idd"
 let vq = v(in)
@@ -49,28 +47,27 @@ while case <= 3
   set case = "$&case"
   set lev = $levels[$case]
   set name = $names[$case]
-  alter @istep[pwl] = [ 0 $lev 100u $lev 100.1u $lev+20e-12 ]
+  let top = $lev + 20e-12
+  set top = "$&top"
+  alter @istep[pwl] = [ 0 $lev 100u $lev 100.1u $top ]
   alter @istep[dc] = $lev
   tran 0.05u 200u 0 0.05u
-  let before = -1e30
+  let vin_before = -1e30
+  let vin_after = -1e30
   let peak = -1e30
-  let after = -1e30
-  meas tran before avg v(in) from=90u to=100u
-  meas tran after avg v(in) from=190u to=200u
-  let step = after - before
-  if step > 0
-    meas tran peak max v(in) from=100u to=200u
-  else
-    meas tran peak min v(in) from=100u to=200u
-  end
-  if before < -1e29 | after < -1e29 | peak < -1e29
+  let final = -1e30
+  meas tran vin_before avg v(in) from=90u to=100u
+  meas tran vin_after avg v(in) from=190u to=200u
+  meas tran peak max i(vin) from=100u to=200u
+  meas tran final avg i(vin) from=190u to=200u
+  if vin_before < -1e29 | vin_after < -1e29 | peak < -1e29 | final < -1e29
     echo "error: step measure failed in case $case"
     quit 1
   end
-  let overshoot = 100*(peak - after)/step
-  let zin = step/20e-12/1e3
+  let overshoot = 100*(peak - final)/(final - $lev)
+  let vlevel = vin_before
   echo "overshoot_{$name}_pct = $&overshoot"
-  echo "zin_{$name}_kohm = $&zin"
+  echo "vin_{$name}_v = $&vlevel"
   let case = $case + 1
 end
 

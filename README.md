@@ -1,6 +1,6 @@
 # pawl_biquad
 
-pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws about 91 nA at code 4.
+pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws about 96 nA at code 4.
 
 ```
    in (f1) ──►[CF1]── z1 ─┬─ C1 10 pF
@@ -33,7 +33,7 @@ Rows q_code1, q_code16 and q_code31 are the project's own. Open items, with thei
 | gm_q | spice/gm_q.spice | the grounded conductance G1 with its cascoded copy output bp |
 | biquad_core | spice/biquad_core.spice | two cfta, gm_q, C1, C2, the lead capacitor and the bias-line references |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
-| rectifier | spice/rectifier.spice | class-AB current-mirror full-wave rectifier |
+| rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
 
 | pin | direction | function |
@@ -41,12 +41,12 @@ Rows q_code1, q_code16 and q_code31 are the project's own. Open items, with thei
 | in | current in | signal input, held at the f-node level |
 | vcm | out | replica of the f-node level, DC return of the source resistance |
 | env | current out | envelope current into the accelerator's input mirror |
-| iref | current in | PTAT reference pulled out of the pin, 4.49 nA at 27 C |
+| iref | current in | PTAT reference pulled out of the pin, 4.42 nA at 27 C |
 | code0 … code4 | in | static binary code, f0 = code × 250 Hz |
 | lp, bpq | current out | spare outputs, held by 3.4 nA class-A ties |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The bench reference Iref0 was sized once at tt: with 4.36 nA the ac bench read 972 Hz at code 4, and since f0 is proportional to the bias we set Iref0 = 4.49 nA, which reads 1000 Hz. The channel bench prints iref_na at each corner and shows that the reference follows the corner's temperature.
+The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with the ac bench at code 4, taking f0 as proportional to the bias: 4.36 nA read 972 Hz, and after the last change to the rectifier 4.49 nA read 1015 Hz, so Iref0 is fixed at 4.42 nA, which reads 1000.2 Hz. The channel bench prints iref_na at each corner (4.42 nA at tt, 4.03 nA at ss_cold and 5.05 nA at ff_hot), which shows that the reference follows the corner's temperature.
 
 ## Use
 
