@@ -1,6 +1,6 @@
 # pawl_biquad
 
-pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws about 96 nA at code 4.
+pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws 94.5 nA at code 4 and tt.
 
 ```
    in (f1) ──►[CF1]── z1 ─┬─ C1 10 pF
@@ -17,11 +17,31 @@ With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in
 
 ## Results
 
-Schematic transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Figures from `signoff run signoff/pawl_biquad.toml`, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
+Schematic transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-24 that ended SIGNOFF OPEN, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
 
-RESULTS_TABLE
+| row | limit | tt | worst (where) | status |
+|---|---|---|---|---|
+| f0 | ≥ 750 and ≤ 1250 Hz | 1000 | 1171 (ff_hot) | met |
+| q | ≥ 1.7 and ≤ 2.4 | 2.094 | 2.165 (ff_hot) | met |
+| q_mismatch | ≥ 1.7 and ≤ 2.4 |  | 2.331 (tt sample 13) | met |
+| f0_ratio | ≥ 7 and ≤ 9 | 7.515 | 7.373 (ss_cold) | met |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 |  | 7.403 (tt sample 2) | met |
+| thd | ≤ -30 dB | -36.55 | -35.38 (ss_cold) | met |
+| thd_mismatch | ≤ -30 dB |  | -33.91 (tt sample 4) | met |
+| dynamic_range | ≥ 36 dB | 40.1 | 39.22 (ff_hot) | met |
+| dynamic_range_stretch | ≥ 42 dB | 40.1 | 39.22 (ff_hot) | unmet (stretch) |
+| follower_pm | ≥ 50 deg | 58.3 | 58.26 (ss_cold) | met |
+| supply_current | ≤ 140 nA | 94.49 | 94.49 (tt) | met |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | 0.6191 | 0.6191 (tt) | met |
+| channel_rejection | ≥ 12 dB | 20.71 | 20.07 (ss_cold) | met |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | 0.996 | 0.9956 (ff_hot) | met (stretch) |
+| startup | ≤ 20 ms | 9.312 | 11.51 (ss_cold) | met |
+| model_f0 | ≤ 5 % | | | pending, not measured |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | 2.044 | 2 (ss_cold) | met |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | 2.157 | 2.267 (ff_hot) | met |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | 2.191 | 2.315 (ff_hot) | met |
 
-Rows q_code1, q_code16 and q_code31 are the project's own. Open items, with their reasons, are in signoff/pending.
+Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
 
 ## Blocks
 
