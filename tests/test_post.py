@@ -35,6 +35,10 @@ def post(kind, folder):
     done = subprocess.run([sys.executable, str(POST), kind, str(folder)], capture_output=True, text=True, timeout=60)
     figures = {}
     for line in done.stdout.splitlines():
+        if line.startswith("noise contributor "):
+            words = line.split()
+            figures["contributor " + words[3]] = float(words[4])
+            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return done.returncode, figures, done.stderr
@@ -85,6 +89,10 @@ def test_rc_biquad_noise_matches_hand_result(full):
     assert code == 0
     assert figures["noise_in_pa"] == pytest.approx(rms / peak_gain * 1e12, rel=0.01)
     assert figures["dr_db"] == pytest.approx(20 * math.log10(1e-9 * peak_gain / rms), abs=0.05)
+    from_source = math.sqrt(np.trapezoid(source, frequency)) / peak_gain * 1e12
+    from_r1 = math.sqrt(np.trapezoid(own, frequency)) / peak_gain * 1e12
+    assert figures["contributor r1"] == pytest.approx(from_r1, rel=0.02)
+    assert figures["contributor rsource"] == pytest.approx(from_source, rel=0.02)
 
 
 def test_binary_and_ascii_raw_agree(tmp_path):

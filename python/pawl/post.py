@@ -89,10 +89,16 @@ def noise(folder):
 
 
 def contributors(path, peak_gain, count=6):
-    """Print the devices that give most of the band's noise, referred to the input."""
+    """Print the devices that give most of the band's noise, referred to the input.
+
+    A device's total is the vector whose name has the device's per-source shares below it
+    (onoise_total_r1 over onoise_total_r1_thermal, or with dots in a subcircuit).
+    """
     data = raw.read(path)
-    device = re.compile(r"v\(onoise_total\.(m\.[^()]*?\.m[^.()]*)\)")
-    shares = {match[1]: float(abs(value[0])) for name, value in data.items() if (match := device.fullmatch(name))}
+    totals = {name[len("v(onoise_total") + 1:-1]: float(abs(value[0]))
+              for name, value in data.items() if name.startswith("v(onoise_total") and name != "v(onoise_total)"}
+    shares = {name: value for name, value in totals.items()
+              if any(other.startswith((name + ".", name + "_")) for other in totals)}
     if not shares:
         raise measure.MeasureError(f"{path}: no device noise totals")
     for rank, name in enumerate(sorted(shares, key=shares.get, reverse=True)[:count], 1):

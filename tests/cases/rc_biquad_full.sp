@@ -7,5 +7,7 @@ write ac.raw i(vbp_sense)
 noise v(bp_noise) iin lin 1991 100 20k
 setplot noise1
 write noise.raw onoise_spectrum
+noise v(bp_noise) iin lin 1991 100 20k 10000
+write noise_total.raw
 .endc
 .end
