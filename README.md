@@ -43,6 +43,14 @@ Schematic transistors with junction areas and estimated wire loads. The core is 
 
 Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
 
+## Changes from the plan
+
+- Every core current, the follower's class-A legs and aux amp included, is mirrored from the one code-scaled DAC current. With a fixed follower bias, Q would rise towards code 31.
+- The mirror nodes sit at 20 to 30 f0, not 100 f0, because the matching areas add gate capacitance. A 1.41 pF lead capacitor from z1 to f2 cancels their lag at every code.
+- The pair tails pull vref through the gate capacitance of the inn devices, so the core sinks 2 I_B from vref and the DAC's follower is sized for it. Without this Q read 2.35 at tt.
+- The pfet pairs are W = 80, L = 1 um. The pfet's slope factor rises with current at these levels, and narrower or longer pairs gave f0(16)/f0(2) below 7 at ss_cold.
+- The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the bp net's capacitance took enough charge to miss the THD limit.
+
 ## Blocks
 
 | block | file | contents |
