@@ -72,7 +72,7 @@ xreplica_p3 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 xreplica_p4 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 
 * CLASS-AB INPUT
-* Capacitance on in costs envelope at 8 kHz, because the crossover slews it by about 0.3 V with no
+* Capacitance on fol costs envelope at 8 kHz, because the crossover slews it by about 0.3 V with no
 * device conducting. The input devices are therefore single units with their bulks on the rails.
 xcg_n neg gate_n fol vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
 xcg_p pos vss fol vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
