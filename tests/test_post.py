@@ -105,7 +105,7 @@ def test_binary_and_ascii_raw_agree(tmp_path):
 
 
 def test_garbled_raw_fails_with_a_message(tmp_path):
-    shutil.copy(CASES / "garbled_ac.raw", tmp_path / "ac.raw")
+    shutil.copy(CASES / "garbled_ac.txt", tmp_path / "ac.raw")
     code, figures, message = post("ac", tmp_path)
     assert code != 0 and figures == {}
     assert "garbled" in message or "unreadable" in message or "cut short" in message

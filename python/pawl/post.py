@@ -46,16 +46,20 @@ def ac(folder):
     return {"f0_hz": f0, "q": q, "gain_db": gain}
 
 
+def by_code(folder, codes):
+    """f0 and Q from the ac_codeN.raw of each code."""
+    return {code: measure.bandpass(*response(folder, f"ac_code{code}.raw"))[:2] for code in codes}
+
+
 def tune(folder):
-    low = measure.bandpass(*response(folder, "ac_code2.raw"))[0]
-    high = measure.bandpass(*response(folder, "ac_code16.raw"))[0]
+    found = by_code(folder, (2, 16))
+    low, high = found[2][0], found[16][0]
     return {"f0_code2_hz": low, "f0_code16_hz": high, "f0_ratio": high / low}
 
 
 def codes(folder):
     figures = {}
-    for code in (1, 16, 31):
-        f0, q, _ = measure.bandpass(*response(folder, f"ac_code{code}.raw"))
+    for code, (f0, q) in by_code(folder, (1, 16, 31)).items():
         figures[f"f0_code{code}_hz"] = f0
         figures[f"q_code{code}"] = q
     return figures
