@@ -3,10 +3,11 @@
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/gm_q.spice
 .include $ROOT/spice/cfta.spice
+.include $ROOT/spice/core_lines.spice
 .include $ROOT/spice/biquad_core.spice
+.include $ROOT/bench/reference.spice
 
 .param code=4
-.param iunit=1.125n
 .option gmin=1e-15
 
 * SUPPLIES
@@ -15,12 +16,12 @@ vbench bench 0 {vdd}
 vref vref 0 0.65
 
 * BIAS
-* ibn is sourced into the pin, as the bias DAC does.
-iibn bench ibn {code*iunit}
+* ibn is sourced into the pin, as the bias DAC does, at the bench reference's unit.
+bibn bench ibn i={code*iref0/4*(temper+273.15)/300.15}
 
 * VCM REPLICA
 * A copy of the aux-amp device at I_B/4, buffered so that it carries no current.
-ivcm bench vcmr {code*iunit/4}
+bvcm bench vcmr i={code*iref0/16*(temper+273.15)/300.15}
 xvcm vcmr vcmr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 evcm vcm 0 vcmr 0 1
 

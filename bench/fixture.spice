@@ -22,9 +22,9 @@ rcode3 drive3 code3 10k
 rcode4 drive4 code4 10k
 
 * PTAT REFERENCE
-* Iref0 sized once at tt for f0 = 1 kHz at code 4. The last factor only lets the pin
-* start from 0 V in the start-up run and is 1 within 1e-9 above 1 V.
-.param iref0=4.42n
+* The last factor only lets the pin start from 0 V in the start-up run and is 1 within
+* 1e-9 above 1 V.
+.include reference.spice
 vref_sense iref iref_sink 0
 bref iref_sink vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref_sink,vss),0)/0.05))}
 

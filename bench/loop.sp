@@ -1,8 +1,9 @@
 * Follower loop gain: both current followers with their core loads, loop broken between a and g
 .include $ROOT/spice/cf.spice
 .include $ROOT/spice/ota.spice
+.include $ROOT/spice/core_lines.spice
+.include $ROOT/bench/reference.spice
 
-.param iunit=1.125n
 .param code=4
 .option gmin=1e-15
 
@@ -11,37 +12,16 @@ vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 vref vref 0 0.65
 
-* BIAS LINES (copy of the core's references)
+* BIAS LINES
 * Every follower copy gets lines of its own. Shared lines would carry the injected
-* signal of one copy into the other.
-.subckt lines ibn vbp vbpc vbnc vdd
-iibn vdd ibn {code*iunit}
-xibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlegp legp ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlegpc1 vbp vbnc legp 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlegpc2 vbp vbnc legp 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcascp vbp vbpc srcp vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdiodep1 srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdiodep2 srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlegc legc ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlegcc1 vbpc vbnc legc 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlegcc2 vbpc vbnc legc 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiodec vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlegn vbps ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdiodes1 vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdiodes2 vbps vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsrcn1 vbnc vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsrcn2 vbnc vbps vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstackc1 vbnc vbnc stack 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstackc2 vbnc vbnc stack 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstack1 stack stack 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstack2 stack stack 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstack3 stack stack 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xstack4 stack stack 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* signal of one copy into the other. Each unit current follows the bench reference.
+.subckt lines ibn vbp vbpc vbnc vref vdd
+bibn vdd ibn i={code*iref0/4*(temper+273.15)/300.15}
+xlines ibn vbp vbpc vbnc vref vdd 0 core_lines
 .ends lines
 
 * VCM REPLICA
-ivcm bench vcmr {code*iunit/4}
+bvcm bench vcmr i={code*iref0/16*(temper+273.15)/300.15}
 xvcm vcmr vcmr 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 evcm vcm 0 vcmr 0 1
 
@@ -80,17 +60,17 @@ itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends f2load
 
-xlines1v ibn1v vbp1v vbpc1v vbnc1v vdd lines
+xlines1v ibn1v vbp1v vbpc1v vbnc1v vref vdd lines
 xcf1v f1v vref a1v g1v ibn1v vbp1v vbpc1v vdd 0 cf
 xld1v f1v vcm vref vbp1v vbnc1v vdd f1load
-xlines1i ibn1i vbp1i vbpc1i vbnc1i vdd lines
+xlines1i ibn1i vbp1i vbpc1i vbnc1i vref vdd lines
 xcf1i f1i vref a1i g1i ibn1i vbp1i vbpc1i vdd 0 cf
 xld1i f1i vcm vref vbp1i vbnc1i vdd f1load
 
-xlines2v ibn2v vbp2v vbpc2v vbnc2v vdd lines
+xlines2v ibn2v vbp2v vbpc2v vbnc2v vref vdd lines
 xcf2v f2v vref a2v g2v ibn2v vbp2v vbpc2v vdd 0 cf
 xld2v f2v vref vbp2v vbnc2v vdd f2load
-xlines2i ibn2i vbp2i vbpc2i vbnc2i vdd lines
+xlines2i ibn2i vbp2i vbpc2i vbnc2i vref vdd lines
 xcf2i f2i vref a2i g2i ibn2i vbp2i vbpc2i vdd 0 cf
 xld2i f2i vref vbp2i vbnc2i vdd f2load
 

@@ -1,6 +1,7 @@
 * pawl_biquad channel: filter core, bias DAC, envelope rectifier and spare-output ties
 
 .include biquad_core.spice
+.include core_lines.spice
 .include cfta.spice
 .include cf.spice
 .include ota.spice

@@ -59,7 +59,8 @@ Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of 
 | ota | spice/ota.spice | PMOS-input pair, diode loads, cascoded turnarounds, x+ and x- outputs |
 | cfta | spice/cfta.spice | cf driving ota |
 | gm_q | spice/gm_q.spice | the grounded conductance G1 with its cascoded copy output bp |
-| biquad_core | spice/biquad_core.spice | two cfta, gm_q, C1, C2, the lead capacitor and the bias-line references |
+| core_lines | spice/core_lines.spice | the core's bias-line references (vbn, vbp, vbpc, vbnc) and the vref load, shared with the loop bench |
+| biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
 | rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
