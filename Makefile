@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: typ check test signoff block clean
+.PHONY: typ check test signoff block crossings code1 fullscale clean
 
 # Band-pass f0 and Q from .ac, and the envelope from a transient, at tt
 typ:
@@ -29,6 +29,24 @@ signoff:
 # One bench outside signoff: make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold [SEED=3]
 block:
 	scripts/block $(DECK) $(CORNER) $(SEED)
+
+# RUNS OUTSIDE CI
+# Each block's bench once at the crossings of the ranges
+CROSSINGS := ss_1v62_70c,ss_1v98_0c,ff_1v62_0c,ff_1v62_70c,sf,fs,ss_cap_low,ff_cap_high
+crossings:
+	@mkdir -p build
+	signoff sim bench/crossings.toml cf ota core bias_dac rectifier loop ac startup --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
+	status=$$?; cat build/crossings.log; exit $$status
+
+# The channel at code 1 over the mismatch seeds
+code1:
+	@mkdir -p build
+	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 20 --at code=1 --out build/code1 > build/code1.log; \
+	status=$$?; cat build/code1.log; exit $$status
+
+# Input peak for -30 dB THD at codes 1, 4, 16 and 31
+fullscale:
+	$(PYTHON) scripts/fullscale.py
 
 clean:
 	rm -rf build spec

@@ -1,5 +1,6 @@
 * pawl_biquad thd: 1 nA peak at f0, band-pass current into the rectifier
 .param code=4 ipk=1n fsig=1k
+.csparam ipk={ipk}
 .include $ROOT/spice/pawl_biquad.spice
 .include $ROOT/bench/fixture.spice
 vdd_sense vdd 0 {vdd}
@@ -15,6 +16,8 @@ meas ac f_high when gain=edge fall=1
 
 * settle ten loop time constants 2Q/w0, then four whole periods at T/200
 let tran_f0 = sqrt(f_low*f_high)
+let input_peak_na = ipk*1e9
+echo "input_peak_na = $&input_peak_na"
 let step_f0 = 1/(200*tran_f0)
 let stop_f0 = 10*4/(2*pi*tran_f0) + 4/tran_f0
 echo "tran_f0_hz = $&tran_f0"

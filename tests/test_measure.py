@@ -132,3 +132,28 @@ def test_worst_picks_the_lowest_in_either_order(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst({}, "min")
+
+
+# FULL SCALE
+def test_rising_crossing_known_level():
+    # THD of a simple pair grows as the square of the input: 12 dB for each doubling
+    points = [(peak, -30 + 40 * math.log10(peak / 1.5)) for peak in (0.25, 0.5, 1.0, 2.0, 4.0)]
+    assert measure.rising_crossing(points, -30) == pytest.approx(1.5, rel=1e-9)
+    assert measure.rising_crossing(points, -42.04) == pytest.approx(0.75, rel=1e-3)
+
+
+def test_rising_crossing_takes_the_first_in_any_order():
+    points = [(4.0, -18.0), (0.5, -35.0), (2.0, -28.0), (1.0, -31.0), (8.0, -40.0)]
+    assert measure.rising_crossing(points, -30) == pytest.approx(2 ** (1 / 3))
+    assert measure.rising_crossing(list(reversed(points)), -30) == measure.rising_crossing(points, -30)
+
+
+def test_rising_crossing_without_a_crossing_fails():
+    with pytest.raises(measure.MeasureError, match="no point"):
+        measure.rising_crossing([(1.0, -40.0), (2.0, -35.0)], -30)
+    with pytest.raises(measure.MeasureError, match="already"):
+        measure.rising_crossing([(1.0, -20.0), (2.0, -10.0)], -30)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_crossing([], -30)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.rising_crossing([(1.0, float("nan")), (2.0, -10.0)], -30)

@@ -122,3 +122,19 @@ def worst(values, sense):
     pick = min if sense == "min" else max
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def rising_crossing(points, limit):
+    """The lowest x at which y rises through limit, interpolated on log(x); points are (x, y)."""
+    points = sorted(points)
+    if not points:
+        raise MeasureError("no points")
+    if any(x <= 0 or not np.isfinite(y) for x, y in points):
+        raise MeasureError("an x is not positive or a y is not finite")
+    if points[0][1] > limit:
+        raise MeasureError(f"the first point already lies above {limit:g} ({points[0][1]:g} at {points[0][0]:g})")
+    for (low, low_y), (high, high_y) in zip(points, points[1:]):
+        if high_y > limit:
+            share = (limit - low_y) / (high_y - low_y)
+            return float(np.exp(np.log(low) + share * (np.log(high) - np.log(low))))
+    raise MeasureError(f"no point rises above {limit:g}")

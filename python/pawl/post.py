@@ -15,14 +15,14 @@ PERIODS = 4
 FULL_SCALE = 1e-9
 
 
-def printed(folder, name):
-    """A figure that the deck printed into run.log as 'name = number'."""
-    log = folder / "run.log"
+def printed(folder, name, log="run.log"):
+    """A figure printed into a run's log as 'name = number'."""
+    log = folder / log
     if not log.is_file():
         raise measure.MeasureError(f"{log}: no run log")
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
     if not found:
-        raise measure.MeasureError(f"{log}: the deck printed no '{name}'")
+        raise measure.MeasureError(f"{log}: no '{name}' printed")
     try:
         return float(found[-1])
     except ValueError:
