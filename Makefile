@@ -41,7 +41,7 @@ crossings:
 # The channel at code 1 over the mismatch seeds
 code1:
 	@mkdir -p build
-	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 20 --at code=1 --out build/code1 > build/code1.log; \
+	signoff sim bench/crossings.toml code1 --corner tt --out build/code1 > build/code1.log; \
 	status=$$?; cat build/code1.log; exit $$status
 
 # Input peak for -30 dB THD at codes 1, 4, 16 and 31
