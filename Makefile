@@ -1,11 +1,13 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ check test signoff block clean
+.PHONY: typ check test signoff block layout clean
 
 # Band-pass f0 and Q from .ac, and the envelope from a transient, at tt
-typ:
+typ: layout
 	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 0 | grep -E '^(ac tt|row)'
 	signoff sim signoff/pawl_biquad.toml channel --corner tt --samples 0 | grep -E '^(channel tt|row)'
 
@@ -14,8 +16,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core. Magic starts from an empty folder, because it would load a stale cell.
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad_core.tcl < /dev/null > magic.log 2>&1
+	@grep -q 'Error' build/layout/magic.log && { grep 'Error' build/layout/magic.log; exit 1; } || true
+	@test -s build/layout/biquad_core.gds || { echo "no GDS written, see build/layout/magic.log"; exit 1; }
+
 # Every configuration, whole. OPEN passes here and the pending list is printed after it.
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \

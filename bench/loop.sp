@@ -45,7 +45,7 @@ iinj2i 0 j2i dc 0 ac 1
 .subckt f1load f vcm vref vbp vbnc vdd
 cin f 0 1p
 rin f vcm 100meg
-cwire_in f 0 20f
+cwire_in f 0 44f
 xota vref vref tie f vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,12 +53,22 @@ xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * F2: OTA1 X+ ON F, THE LEAD CAPACITOR TO Z1 (AC GROUND HERE)
 .subckt f2load f vref vbp vbnc vdd
-cwire_f2 f 0 20f
+cwire_f2 f 0 156f
 xclead vref f sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 xota vref vref f tie vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends f2load
+
+* WIRE LOADS
+* The follower cells lost their estimated loads when the core was drawn. The loads on f in
+* f1load and f2load and the ones below come from the extracted core (signoff extract), as the
+* total capacitance on in, f2 and each follower's loop node. A loop load sits on the aux-amp
+* side of its break.
+cwire_a1v a1v 0 71f
+cwire_a1i a1i 0 71f
+cwire_a2v a2v 0 54f
+cwire_a2i a2i 0 54f
 
 xlines1v ibn1v vbp1v vbpc1v vbnc1v vref vdd lines
 xcf1v f1v vref a1v g1v ibn1v vbp1v vbpc1v vdd 0 cf

@@ -83,3 +83,36 @@ Channel
   filter's own followers, so the jump happens on an internal node of a few fF while the input
   moves 1.4 mV peak to peak. The channel now reads -36.8 dB at tt and -34.1 dB at the worst
   mismatch seed.
+
+Layout
+------
+
+Figures come from layout/biquad_core.tcl built by make layout, Magic's full DRC rules, and the
+extraction that signoff writes for the core.
+
+- The first drawing came out at twice its size, with hundreds of DRC errors between the drawn
+  wiring and the kit's devices. Magic reads bare box coordinates in lambda (10 nm), while it
+  reports them in its internal unit (5 nm). The script now sets snap internal before drawing.
+- A second run in the same folder loaded the cell saved by the first, whose device cells were
+  not saved with it. make layout now starts Magic in an empty build/layout.
+- Metal2 spacing errors (met2.2) at every short riser. A via1 pad of 0.32 um and a via2 pad of
+  0.37 um a fraction of a micron apart left notches. Risers are drawn as wide as the via2 pad.
+- Magic refuses a via4 over a MIM capacitor's contact. A metal4 tab carries each upper plate
+  out to its via4.
+- Pfets more than 15 um from an n-tap (LU.3) in the long rows of 12/15 units, whose wells had
+  a tap at one end only. Every n-well now has taps on three sides.
+- The metal5 straps ran across the capacitor units and coupled z1 and z2 by 84 fF. They run in
+  lanes between the unit rows now (19 fF).
+- The OTA mirror nodes (d1, d2, p1, p2) carried 35 to 70 fF, because every net on two rows
+  was taken to a trunk beside the rows. The core's Q read 2.13 at tt against 2.03 with those
+  loads removed. Block nets now get a metal4 riser next to their own terminals (d1 and d2 about
+  50 fF, p1 and p2 15 to 20 fF), and Q reads 2.10.
+- Not mended: Magic counts the metal4 over each MIM capacitor's plate as overlap capacitance to
+  the metal3 below, although the capacitor's own top plate lies between them. This adds about
+  0.4 pF to each of C1 and C2 and about 4% to the lead and compensation capacitors. At tt the
+  extracted core reads f0 = 947 Hz, 995 Hz with the loads from z1 and z2 to vss taken out, and
+  1001 Hz on its schematic. The extraction is the sign-off netlist, so every figure of the
+  drawn core carries this error.
+
+LVS matched at the first run (109 devices, 8 ports). Only the planted layout fault has made it
+fail since.

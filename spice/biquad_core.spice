@@ -28,17 +28,4 @@ xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
-
-* WIRE LOADS (estimated)
-cwire_in in vss 20f
-cwire_z1 z1 vss 20f
-cwire_z2 z2 vss 20f
-cwire_f2 f2 vss 20f
-cwire_bp bp vss 10f
-cwire_lp lp vss 10f
-cwire_bpq bpq vss 10f
-cwire_vbp vbp vss 30f
-cwire_vbpc vbpc vss 20f
-cwire_vbnc vbnc vss 30f
-cwire_ibn ibn vss 30f
 .ends biquad_core

@@ -18,9 +18,4 @@ xsink f vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 p
 xsource1 src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two vbp units, 360 um²
 xsource2 src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xcasc z vbpc src vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* WIRE LOADS (estimated)
-cwire_f f vss 5f
-cwire_a a vss 3f
-cwire_z z vss 5f
 .ends cf

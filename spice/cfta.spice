@@ -2,5 +2,4 @@
 .subckt cfta f z xp xn vref vbn vbp vbpc vbnc vdd vss
 xcf f z loop loop vbn vbp vbpc vdd vss cf
 xota z vref xp xn vbp vbnc vdd vss ota
-cwire_loop loop vss 2f ; wire load
 .ends cfta

@@ -52,7 +52,4 @@ xstack4 stack stack vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8
 * at code 4) and scales it with code, so the error stays the same share at every f0.
 xvrefsink1 vref ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xvrefsink2 vref ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* WIRE LOADS (estimated)
-cwire_vbps vbps vss 10f
 .ends core_lines

@@ -34,16 +34,4 @@ xsinkcp xp vbnc snp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xsourcen xn p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkn sn d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsinkcn xn vbnc sn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS (estimated)
-cwire_cs cs vss 3f
-cwire_d1 d1 vss 2f
-cwire_d2 d2 vss 2f
-cwire_p1 p1 vss 2f
-cwire_p2 p2 vss 2f
-cwire_t1 t1 vss 1f
-cwire_t2 t2 vss 1f
-cwire_sn sn vss 1f
-cwire_sp sp vss 1f
-cwire_snp snp vss 1f
 .ends gm_q

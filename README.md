@@ -17,7 +17,7 @@ With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in
 
 ## Results
 
-Schematic transistors with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout. Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-24 that ended SIGNOFF OPEN, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
+Schematic transistors with junction areas and estimated wire loads, from before the core was drawn. Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-24 that ended SIGNOFF OPEN, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
@@ -43,6 +43,30 @@ Schematic transistors with junction areas and estimated wire loads. The core is 
 
 Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
 
+## Layout
+
+The core is drawn by layout/biquad_core.tcl from the kit's device generators, and `make layout` writes it to build/layout/biquad_core.gds. It holds 94 MOS devices and 15 MIM units in 51,321 um² (doc/layout.png, drawn by scripts/layout_png.py).
+
+- C1 and C2 are one array of twelve 30 x 27.5 um units, point-symmetric so that both centroids fall on the array's centre. The lead capacitor (26.5 um square, set at the top of the script) and the two compensation capacitors sit along its lower edge.
+- The OTA pairs are ABBA with end dummies, each device as four 20 um stripes. gm_q's devices are two 40 um fingers each, also ABBA. Every pair has an n-well of its own on its tail node.
+- Each follower's class-A source and sink units sit between the bias-line reference units they copy.
+- gm_q, each OTA, each follower and the bias lines have a p-tap ring of their own on vss, the only net that taps the substrate.
+- The devices stand in rows with a metal3 track for each net over its row. Ports and bias lines run on metal4 trunks beside the rows, and z1 and z2 on metal5 spines that also feed the array.
+
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction carries 3586 fF of wiring. The planted fault tests/faults/layout_cross_coupling.patch exchanges the drains of one half of gm_q's pair, and LVS catches it. signoff/biquad_core.toml holds these checks and the row core_q, which reads 2.100 at tt, 2.043 at ss_cold and 2.168 at ff_hot on the extracted core.
+
+The channel's rows f0, q, q_mismatch and dynamic_range now run on the extracted core. At tt they read:
+
+| row | schematic (table above) | extracted core |
+|---|---|---|
+| f0 | 1000 Hz | 947.7 Hz |
+| q | 2.094 | 2.124 |
+| q_mismatch, worst of 20 seeds | 2.331 | 2.325 (sample 18) |
+| dynamic_range | 40.1 dB | 40.3 dB |
+| follower_pm | 58.3 deg | 59.1 deg |
+
+follower_pm stays a schematic row, with the loads on f1, f2 and the loop nodes taken from the extraction. f0 reads 5% low mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below (Design failures, Layout). The ss_cold and ff_hot corners and the other benches have not been run on the extracted core yet.
+
 ## Changes from the plan
 
 - Every core current, the follower's class-A legs and aux amp included, is mirrored from the one code-scaled DAC current. With a fixed follower bias, Q would rise towards code 31.
@@ -60,7 +84,7 @@ Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of 
 | cfta | spice/cfta.spice | cf driving ota |
 | gm_q | spice/gm_q.spice | the grounded conductance G1 with its cascoded copy output bp |
 | core_lines | spice/core_lines.spice | the core's bias-line references (vbn, vbp, vbpc, vbnc) and the vref load, shared with the loop bench |
-| biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor |
+| biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor, drawn in layout/biquad_core.tcl |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
 | rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
@@ -79,13 +103,15 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 
 ## Use
 
+- `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ` and `make check` run it first.
 - `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
 - `make check` runs the tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
 - `make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold` runs one block bench outside signoff.
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan and the test or run that covers each finding.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/layout.png: the drawn core, from `$PYTHON_EXE scripts/layout_png.py` after `make layout`.
