@@ -1,7 +1,3 @@
-"""Picture of the drawn core: doc/layout.png from build/layout/biquad_core.gds.
-
-Run with the Python that carries the klayout module ($PYTHON_EXE), after make layout.
-"""
 import os
 import sys
 
