@@ -41,6 +41,9 @@ venv_sense env env_load 0
 xmirror env_load env_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CHANNEL
+* The servo's output lands on bp, ahead of the ammeter, so every reading of the band-pass
+* current includes the servo's corner, ripple and noise. A second ammeter reads the servo alone.
 vbp_sense bp bp_rect 0
+vservo_sense servo bp 0
 vss_tie vss 0 0
-xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect vdd vss pawl_channel
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo vdd vss pawl_channel

@@ -5,11 +5,12 @@
 vdd_sense vdd 0 pwl(0 0 100u {vdd})
 
 .control
-save i(vdd_sense) xdut.xcore.z1 xdut.xcore.z2 xdut.xcore.f2 bp
+save i(vdd_sense) i(vservo_sense) xdut.xcore.z1 xdut.xcore.z2 xdut.xcore.f2 bp xdut.xservo.int
 tran 20u 40m 0 20u uic
 let z1 = v(xdut.xcore.z1)
 let z2 = v(xdut.xcore.z2)
 let f2 = v(xdut.xcore.f2)
-write tran.raw i(vdd_sense) z1 z2 f2 bp
+let int = v(xdut.xservo.int)
+write tran.raw i(vdd_sense) i(vservo_sense) z1 z2 f2 bp int
 .endc
 .end

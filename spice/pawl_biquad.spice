@@ -8,13 +8,16 @@
 .include gm_q.spice
 .include bias_dac.spice
 .include rectifier.spice
+.include servo.spice
 
 * The band-pass net is split into bp and bp_rect so that a testbench can read the current
-* into the rectifier through an ammeter. pawl_biquad joins the two.
-.subckt pawl_channel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect vdd vss
+* into the rectifier through an ammeter, and the servo's output has a pin of its own so that a
+* testbench can break the servo loop. pawl_biquad joins all three.
+.subckt pawl_channel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo vdd vss
 xcore in bp lp bpq ibias vref vdd vss biquad_core
 xdac iref code0 code1 code2 code3 code4 ibias vcm vref lp bpq irect vdd vss bias_dac
-xrect bp_rect env irect vdd vss rectifier
+xrect bp_rect env sense_pos sense_neg irect vdd vss rectifier
+xservo sense_pos sense_neg servo ibias irect vref vdd vss servo
 
 * SPARE OUTPUT TIES
 * 3 nA class-A leg from the DAC into each diode, so a spare output never floats
@@ -29,10 +32,13 @@ cwire_ibias ibias vss 20f
 cwire_vref vref vss 20f
 cwire_vcm vcm vss 10f
 cwire_irect irect vss 10f
+cwire_servo servo vss 10f
+cwire_sense_pos sense_pos vss 5f
+cwire_sense_neg sense_neg vss 5f
 cwire_lp lp vss 10f
 cwire_bpq bpq vss 10f
 .ends
 
 .subckt pawl_biquad in vcm env iref code0 code1 code2 code3 code4 lp bpq vdd vss
-xchannel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp vdd vss pawl_channel
+xchannel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp bp vdd vss pawl_channel
 .ends

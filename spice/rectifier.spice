@@ -1,4 +1,4 @@
-.subckt rectifier in env ibias vdd vss
+.subckt rectifier in env sense_pos sense_neg ibias vdd vss
 
 * BIAS REFERENCES
 * Every class-A, aux and divider current is a copy of this one unit geometry, because the
@@ -8,7 +8,7 @@ xbias_n_cascode ibias ibias xbias_n_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5
 xbias_leg xbias_leg_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit into the pfet reference
 xbias_leg_cascode bias_p ibias xbias_leg_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
 xbias_p xbias_p_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 * Each unit sits under a cascode sixty times stronger on its own gate, so every main device sees
 * the same Vds of about 70 mV. Without it the class-A offset was 6% at tt.
 * Series stacks of these units do not divide by exactly two (13% off at tt and worse at the corners),
@@ -33,11 +33,11 @@ xsink2_cascode in ibias xsink2_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4
 xsink3 xsink3_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xsink3_cascode in ibias xsink3_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
 xsource1 xsource1_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units matching the sink
-xsource1_cascode fol bias_p xsource1_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource1_cascode fol bias_p xsource1_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 xsource2 xsource2_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xsource2_cascode fol bias_p xsource2_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource2_cascode fol bias_p xsource2_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 xsource3 xsource3_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
-xsource3_cascode fol bias_p xsource3_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsource3_cascode fol bias_p xsource3_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 
 * BIAS DIVIDER
 * Ratios use repeated unit devices because narrow and short devices carry a different
@@ -62,38 +62,66 @@ xfeed8 feed7 feed feed8 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 xfeed9 feed8 feed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series unit
 
 * REPLICA STACK
-xreplica_n1 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in parallel against one xcg_n
+* Eight units a side, so each class-AB device idles at about ibias/384. The sense devices beside
+* them idle at the same current, and the pair together carries the quiescent current of one unit before.
+xreplica_n1 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight in parallel against one xcg_n
 xreplica_n2 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 xreplica_n3 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 xreplica_n4 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
-xreplica_p1 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four in parallel against one xcg_p
+xreplica_n5 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_n6 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_n7 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_n8 gate_n gate_n mid vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p1 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight in parallel against one xcg_p
 xreplica_p2 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 xreplica_p3 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 xreplica_p4 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p5 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p6 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p7 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
+xreplica_p8 vss vss mid vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parallel unit
 
 * CLASS-AB INPUT
 * Capacitance on fol costs envelope at 8 kHz, because the crossover slews it by about 0.3 V with no
 * device conducting. The input devices are therefore single units with their bulks on the rails.
-xcg_n neg gate_n fol vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
-xcg_p pos vss fol vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/192
+xcg_n neg gate_n fol vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/384
+xcg_p pos vss fol vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, Iq near ibias/384
+
+* SENSE
+* A unit beside each input device takes half of each half-wave, so the servo sees the signed current
+* at fol through mirrors of its own. Small mirrors keep their pole above 1 kHz at the null, where each
+* side carries only the quiescent current.
+xsense_n sense_n_diode gate_n fol vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xcg_n
+xsense_p sense_p_diode vss fol vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as xcg_p
+xsense_n_diode sense_n_diode sense_n_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_n_copy sense_neg sense_n_diode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p_diode sense_p_diode sense_p_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p_copy sense_pos sense_p_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIRRORS
 * Every mirror side is a main device under a cascode sixteen times stronger on the same gate, so both
 * main devices see the same small Vds. Plain mirrors gain 8% a stage from the Vds difference at every L.
+* Each half has two output sides, which restores the half of the signal that the sense units take.
+* The devices are 4/2 rather than 8/8. Each mirror node settles in C nU / I, which at a 0.1 nA tone
+* with the larger devices and three sides on a node was over 1 ms.
 * negative half
-xneg_in_main neg_in_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xneg_in_cascode neg neg neg_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xneg_out_main neg_out_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xneg_out_cascode env neg neg_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xneg_in_main neg_in_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xneg_in_cascode neg neg neg_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xneg_out_main neg_out_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xneg_out_cascode env neg neg_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xneg_out2_main neg_out2_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second output side
+xneg_out2_cascode env neg neg_out2_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
 * positive half
-xpos_in_main pos_in_inner pos vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xpos_in_cascode pos pos pos_in_inner vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xpos_out_main pos_out_inner pos vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xpos_out_cascode turn pos pos_out_inner vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xturn_in_main turn_in_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xturn_in_cascode turn turn turn_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xturn_out_main turn_out_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/8 for 2% matching
-xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xpos_in_main pos_in_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xpos_in_cascode pos pos pos_in_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xpos_out_main pos_out_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xpos_out_cascode turn pos pos_out_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xpos_out2_main pos_out2_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second output side
+xpos_out2_cascode turn pos pos_out2_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xturn_in_main turn_in_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xturn_in_cascode turn turn turn_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+xturn_out_main turn_out_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
+xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
 
 * WIRE LOADS
 cwire_in in vss 5f $ estimated wire
@@ -106,5 +134,7 @@ cwire_pos pos vss 3f $ estimated wire
 cwire_turn turn vss 3f $ estimated wire
 cwire_gate_n gate_n vss 3f $ estimated wire
 cwire_mid mid vss 2f $ estimated wire
+cwire_sense_n_diode sense_n_diode vss 2f $ estimated wire
+cwire_sense_p_diode sense_p_diode vss 2f $ estimated wire
 
 .ends rectifier

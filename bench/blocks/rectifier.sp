@@ -24,7 +24,10 @@ vin source in 0
 .option gmin=1e-15
 
 * DEVICE UNDER TEST
-xrectifier in env ibias vdd 0 rectifier
+* The servo's split nodes, held at their levels in the channel
+vsense_pos sense_pos 0 0.44
+vsense_neg sense_neg 0 1.3
+xrectifier in env sense_pos sense_neg ibias vdd 0 rectifier
 
 * LOAD
 venv env load 0

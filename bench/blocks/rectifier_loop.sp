@@ -18,7 +18,10 @@ istep mid source dc {level} pwl(0 {level} 100u {level} 100.1u {level+20p})
 vin source in 0
 
 * DEVICE UNDER TEST
-xrectifier in env ibias vdd 0 rectifier
+* The servo's split nodes, held at their levels in the channel
+vsense_pos sense_pos 0 0.44
+vsense_neg sense_neg 0 1.3
+xrectifier in env sense_pos sense_neg ibias vdd 0 rectifier
 venv env load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

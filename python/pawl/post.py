@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pawl import measure, raw  # noqa: E402
 
 PERIODS = 4
+OFFSET_PERIODS = 2
 FULL_SCALE = 1e-9
 
 
@@ -132,20 +133,47 @@ def channel(folder):
     return figures
 
 
-# Tolerances of settling: 2 mV on a state node, 5% of the final supply current.
+def offset(folder):
+    """Envelope with no input, and the step from a 0.1 nA to a 0.2 nA peak tone at f0."""
+    frequency = printed(folder, "tran_f0_hz")
+    envelope = {}
+    for key in ("idle", "small", "large"):
+        data, path = transient(folder, f"tran_{key}.raw")
+        time = vector(data, "time", path)
+        envelope[key] = measure.mean(time, vector(data, "i(venv_sense)", path), frequency, OFFSET_PERIODS)
+        if key == "idle":
+            servo = measure.mean(time, vector(data, "i(vservo_sense)", path), frequency, OFFSET_PERIODS)
+            rectifier = measure.mean(time, vector(data, "i(vbp_sense)", path), frequency, OFFSET_PERIODS)
+    if min(envelope.values()) <= 0:
+        raise measure.MeasureError("an envelope is not positive ({})".format(
+            ", ".join(f"{key} {value:g} A" for key, value in envelope.items())))
+    return {
+        "idle_envelope_pa": envelope["idle"] * 1e12,
+        "small_step_pa": (envelope["large"] - envelope["small"]) * 1e12,
+        "envelope_small_pa": envelope["small"] * 1e12,
+        "envelope_large_pa": envelope["large"] * 1e12,
+        "servo_idle_pa": servo * 1e12,
+        "rect_idle_pa": rectifier * 1e12,
+    }
+
+
+# Tolerances of settling: 2 mV on a state node, 5% of the final supply current, and 5 pA on
+# the current that the servo's capacitor sets.
 def startup(folder):
     data, path = transient(folder, "tran.raw")
     time = vector(data, "time", path)
     settled = {}
     for name in ("z1", "z2", "f2", "bp"):
         settled[name] = measure.settling_time(time, vector(data, f"v({name})", path), 2e-3)
+    settled["servo"] = measure.settling_time(time, vector(data, "i(vservo_sense)", path), 5e-12)
     supply = -vector(data, "i(vdd_sense)", path)
     settled["idd"] = measure.settling_time(time, supply, 0.05 * abs(supply[-1]))
     _, last = measure.worst(settled, "max")
     return {"settle_ms": last * 1e3} | {f"settle_{name}_ms": value * 1e3 for name, value in settled.items()}
 
 
-KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup}
+KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup,
+         "offset": offset}
 
 
 def main(argv):

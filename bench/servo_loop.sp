@@ -1,0 +1,79 @@
+* pawl_biquad servo_loop: loop gain of the offset servo at its null, broken at the servo's output
+.param code=4 ipk=0 fsig=1k
+.include $ROOT/spice/pawl_biquad.spice
+.include $ROOT/bench/reference.spice
+
+* ngspice's default 1 pS across every junction is comparable to the pA node currents here
+.option gmin=1e-15
+
+vdd_sense vdd 0 {vdd}
+vss_tie vss 0 0
+
+* CODE PINS
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+vcode0 drive0 vss {vdd*bit0}
+vcode1 drive1 vss {vdd*bit1}
+vcode2 drive2 vss {vdd*bit2}
+vcode3 drive3 vss {vdd*bit3}
+vcode4 drive4 vss {vdd*bit4}
+rcode0 drive0 code0 10k
+rcode1 drive1 code1 10k
+rcode2 drive2 code2 10k
+rcode3 drive3 code3 10k
+rcode4 drive4 code4 10k
+
+* CHANNEL COPY
+* The fixture's reference, source and envelope load around one channel, with the servo's
+* output and the band-pass net brought out on pins of their own.
+.subckt channel_copy servo bp code0 code1 code2 code3 code4 vdd vss
+bref iref vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref,vss),0)/0.05))}
+csource in vss 1p
+rsource in vcm 100meg
+xmirror env env vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp servo vdd vss pawl_channel
+.ends channel_copy
+
+* DOUBLE INJECTION
+* Two copies with identical operating points. In copy v a voltage source in series between
+* the servo's output and bp injects, in copy i a current source into the joined node does.
+* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2) holds whatever the impedances on either side.
+vinjv jv av dc 0 ac 1
+vsensev jv gv dc 0
+vinji ji ai dc 0
+vsensei ji gi dc 0
+iinji vss ji dc 0 ac 1
+xcopyv av gv code0 code1 code2 code3 code4 vdd vss channel_copy
+xcopyi ai gi code0 code1 code2 code3 code4 vdd vss channel_copy
+
+.control
+op
+let int_v = v(xcopyv.xdut.xservo.int)
+let rect_pa = i(vsensev)*1e12
+echo "int_v = $&int_v"
+echo "servo_out_pa = $&rect_pa"
+
+ac dec 20 1 100k
+let tv = -v(av)/v(gv)
+let ti = i(vinji)/i(vsensei)
+let t = (tv*ti - 1)/(tv + ti + 2)
+let gain = mag(t)
+let phase = 180/pi*cph(t)
+let servo_ugf_hz = -1
+let crossing = -1e3
+meas ac servo_ugf_hz when gain=1 fall=1
+meas ac crossing find phase when gain=1 fall=1
+if servo_ugf_hz <= 0
+  echo "error: the loop gain never falls through one"
+  quit 1
+end
+let servo_pm_deg = 180 + crossing
+meas ac gain_10hz find gain at=10
+echo "servo_ugf_hz = $&servo_ugf_hz"
+echo "servo_pm_deg = $&servo_pm_deg"
+echo "servo_gain_10hz = $&gain_10hz"
+.endc
+.end
