@@ -17,7 +17,8 @@ meas ac f_high when gain=edge fall=1
 * The runs start from the operating point, where the servo already holds its null. Each tone
 * settles for ten loop time constants 2Q/w0, but never less than 2 ms. At code 31 the loop
 * settles in 0.8 ms, while the rectifier's mirror nodes, charged by a 0.1 nA tone, take about
-* 1.5 ms, and a tone's onset shifts the servo by about f_s/f0 of its peak, which decays in 1.6 ms.
+* 1.5 ms. A tone's onset also shifts the servo by about f_s/f0 of its peak, with a time constant
+* of 1.6 ms at code 31, which moves the envelope by under 0.1 pA.
 let tran_f0 = sqrt(f_low*f_high)
 let settle = 10*4/(2*pi*tran_f0)
 if settle < 2m

@@ -3,8 +3,9 @@ Design review
 
 The plan of the channel was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through it by hand, and the plan was corrected for every finding
-below. A second reading of the plan and the specification added C1 and C2. Each row names the
-test or run that covers it. A run planned for a later step says so.
+below. A second reading of the plan and the specification added C1 and C2, and a second review
+of the offset servo's plan added R10 to R13. Each row names the test or run that covers it. A run
+planned for a later step says so.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +82,35 @@ test or run that covers it. A run planned for a later step says so.
        code 4. The mean of abs(Ios + a sin) equals abs(Ios) while a < abs(Ios), so tones below
        about 160 pA give the same envelope as silence at two sigma.
      - hides small signals
-     - A slow servo that nulls the DC current at the rectifier input, with a corner well
-       below 250 Hz. Not built yet.
-     - pending (bp_offset_servo). Envelope at 0 and 0.1 nA over the mismatch seeds at
-       codes 4 and 31, planned with the servo.
+     - A slow servo that nulls the DC current at the rectifier's class-AB stage (the offset
+       servo design note).
+     - the project's own rows idle_envelope and small_step at codes 4 and 31, nominal and over
+       20 seeds at tt
+   * - R10
+     - Small-signal envelope row. The class-AB stage gives sqrt(I² + p²), so a 0.1 nA tone less
+       the idle envelope reads 15 to 22% low with no offset at all. At code 31 the crossover
+       charge on fol takes a share of a 0.1 nA tone.
+     - blocks the servo's own row
+     - The row is the step from a 0.1 to a 0.2 nA tone, which cancels the pedestal and flattens
+       when an offset masks the tone. fol carries 20 fF instead of 45 fF.
+     - small_step rows at codes 4 and 31
+   * - R11
+     - Start-up at ss_cold, code 4. gm_q's copy output drives an unclamped integrator far past
+       its window while z1 slews, and linear recovery ends near 22 to 27 ms.
+     - blocks startup
+     - The integrator is clamped at nU ln(16) either side of vref, and the startup bench judges
+       the servo by its output current within 5 pA.
+     - startup row (12.8 ms at tt, corners not run yet)
+   * - R12
+     - Servo loop at code 31. Copies of the class-AB halves put a pole near 50 to 80 Hz at the
+       null, and f_s scaled to 775 Hz leaves 10 to 21 degrees.
+     - blocks stability
+     - Sense units of their own with small mirrors keep the sense lag equal to a pole of 4 f_s
+       or more, and f_s follows code only up to code 4.
+     - servo_pm row at codes 1, 4 and 31 (servo_loop bench)
+   * - R13
+     - Correction range at code 1. The rectifier's class-A imbalance does not scale with code,
+       while a range of 90 pA × code does.
+     - defeats the servo at code 1
+     - Range of irect/3 plus ibias/12 per code step, 0.88 of it inside the clamps.
+     - idle_envelope rows. The code-1 run over the seeds is planned for the corners step.

@@ -83,3 +83,33 @@ Channel
   filter's own followers, so the jump happens on an internal node of a few fF while the input
   moves 1.4 mV peak to peak. The channel now reads -36.8 dB at tt and -34.1 dB at the worst
   mismatch seed.
+
+Servo
+-----
+
+- The range current reached the pfet side of the split at 0.4 of its design. The pfet diodes stood
+  on a pfet lift of 0.65 V and took 0.8 V themselves, which left the nfet copies that feed them
+  15 mV of drain voltage at tt. The pfet diodes now hang from vdd, and two matched nfet followers
+  move both gates down by one V_GS.
+- The pfet split then passed 0.09 of the negative half to int, against 0.17 of the positive half on
+  the nfet side, so the servo would weigh the two halves of a tone unequally and move its null
+  with the tone. Its diodes (W = 2, L = 20 um at 0.2 to 0.9 nA) had a slope factor near 2.2, the
+  split devices at a few pA near 1.35. Diodes and split devices now share one geometry of
+  W/L = 2, which stays in weak inversion at 1 nA, and the pfet side reads 0.20.
+- With a 1.7 pF capacitor f_s read 86 Hz at code 4, below f0/10. The capacitor is 1.2 pF
+  (116 Hz).
+- At code 31 the envelope step from a 0.1 to a 0.2 nA tone read 8.9 pA against 63.7 pA. The first
+  cut, without the servo, read 9.8 pA over an idle envelope of 79 pA. There were two causes:
+
+  - The crossover node fol carried about 45 fF, mostly the drains of the class-A source cascodes
+    (W = 16 um). These and the cascode of the bias_p reference are W = 2 um now, and fol carries
+    20 fF (step 19 pA).
+  - The envelope's mirror nodes charge with the mean of a half-wave, about 16 pA at a 0.1 nA
+    tone, and with three 8/8 sides on a node they took over 1 ms, longer than the bench's
+    settling at code 31. The second output sides and the halved quiescent current had made them
+    three times slower than before. The mirror devices are 4/2 now, and the offset bench settles
+    for at least 2 ms (step 67.7 pA, against 67.5 pA after a 10 ms settling).
+
+- With the 4/2 mirrors under 8/0.25 cascodes the envelope gained 9% (idle 13.9 pA, step 70.7 pA at
+  code 4), because the short cascodes let the output voltage reach the main devices. The
+  cascodes are 16/0.5 (idle 12.3 pA, step 64.7 pA).

@@ -82,7 +82,7 @@ def netlist():
         "* GAIN CURRENT",
         "* The gain current is the code part capped at the fixed part, so the servo corner scales with",
         "* code up to code 4 and holds above. The excess over the fixed part is taken off in a",
-        "* cascoded mirror, because at code 31 it is eight times the gain current.",
+        "* cascoded mirror, because at code 31 it is seven times the gain current.",
     ]
     lines += bank("p", "pknee", "knee", "dcode", "vdd", LINE_UNITS, "code part into the knee")
     lines += [mos("nkneetap_cascode", "knee", "irect", "kneetap", "vss", "nfet", 16, 0.5, "fixed part, as above")]

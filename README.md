@@ -41,7 +41,7 @@ Schematic transistors with junction areas and estimated wire loads. The core is 
 | q_code16 | ≥ 1.7 and ≤ 2.4 | 2.157 | 2.267 (ff_hot) | met |
 | q_code31 | ≥ 1.7 and ≤ 2.4 | 2.191 | 2.315 (ff_hot) | met |
 
-Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
+Rows q_code1, q_code16 and q_code31 are the project's own. The table predates the offset servo. The servo's figures at tt, with every locked row rerun at tt, are in doc/servo.rst, and the corners have not been rerun with it. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
 
 ## Changes from the plan
 
@@ -50,6 +50,7 @@ Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of 
 - The pair tails pull vref through the gate capacitance of the inn devices, so the core sinks 2 I_B from vref and the DAC's follower is sized for it. Without this Q read 2.35 at tt.
 - The pfet pairs are W = 80, L = 1 um. The pfet's slope factor rises with current at these levels, and narrower or longer pairs gave f0(16)/f0(2) below 7 at ss_cold.
 - The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the bp net's capacitance took enough charge to miss the THD limit.
+- The offset servo splits its sense currents ahead of the integrator, in the ratio of a gain current to the range current, instead of scaling a gain stage after it. Any static stage between the integrator and the output pair ties the transconductance to the range, because the integrator's window stays a few nU_T wide.
 
 ## Blocks
 
@@ -62,7 +63,8 @@ Rows q_code1, q_code16 and q_code31 are the project's own. The channel bench of 
 | core_lines | spice/core_lines.spice | the core's bias-line references (vbn, vbp, vbpc, vbnc) and the vref load, shared with the loop bench |
 | biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
-| rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier |
+| rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier with sense units for the servo |
+| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair and clamps (typed out by scripts/gen_servo.py) |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
 
 | pin | direction | function |
@@ -89,3 +91,4 @@ The project needs ngspice, the SKY130 kit under $PDK_ROOT, python3 with numpy an
 
 - doc/design_review.rst: the review of the plan and the test or run that covers each finding.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/servo.rst: the offset servo's design note, with its figures at tt.
