@@ -92,7 +92,7 @@ planned for a later step says so.
        charge on fol takes a share of a 0.1 nA tone.
      - blocks the servo's own row
      - The row is the step from a 0.1 to a 0.2 nA tone, which cancels the pedestal and flattens
-       when an offset masks the tone. fol carries 20 fF instead of 45 fF.
+       when an offset masks the tone. fol carries 21 fF instead of 42 fF.
      - small_step rows at codes 4 and 31
    * - R11
      - Start-up at ss_cold, code 4. gm_q's copy output drives an unclamped integrator far past

@@ -101,7 +101,7 @@ Servo
 - At code 31 the envelope step from a 0.1 to a 0.2 nA tone read 8.9 pA against 63.7 pA. The first
   cut, without the servo, read 9.8 pA over an idle envelope of 79 pA. There were two causes:
 
-  - The crossover node fol carried about 45 fF, mostly the drains of the class-A source cascodes
+  - The crossover node fol carried 42 fF, mostly the drains of the class-A source cascodes
     (W = 16 um). These and the cascode of the bias_p reference are W = 2 um now, and fol carries
     20 fF (step 19 pA).
   - The envelope's mirror nodes charge with the mean of a half-wave, about 16 pA at a 0.1 nA

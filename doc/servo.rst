@@ -45,9 +45,11 @@ Sense
 
 A unit beside each class-AB input device (xsense_n, xsense_p) shares its gate and its source on
 fol, so it carries exactly half of its half-wave. At the null the four devices on fol idle at
-ibias/384, about 2.9 pA each. The replica stack has eight units a side for this, so the pedestal
+irect/384, about 2.9 pA each. The replica stack has eight units a side for this, so the pedestal
 and the crossover of fol are as before, and each main half-wave mirror has a second output side
-to restore the signal that the sense units take.
+to restore the signal that the sense units take. The class-A source cascodes on fol are W = 2 um,
+which halves fol to 21 fF, and the mirror devices are 4/2, so that a mirror node settles within
+1.5 ms at a 0.1 nA tone.
 
 Each sense unit feeds a small mirror of its own (W = 1, L = 1 um) in the rectifier. The nfet copy
 sinks the positive half from sense_pos and the pfet copy sources the negative half into
@@ -64,11 +66,12 @@ densities of the reference diodes:
 
 .. math::
 
-   \beta = \frac{I_g}{I_g + 2 I_r}
+   \beta = \frac{I_g}{I_g + 2 I_{range}}
 
-with I_g the gain current in eight units and I_r a quarter of the range current in one unit. The
-loop gain is a β G_o / C with G_o = I_r / (2 n U_T), so for I_g well below 2 I_r the range cancels
-and f_s follows I_g.
+because the gain diode carries the gain current I_g in eight units and the range diode a quarter
+of the range current in one unit. The loop's unity-gain frequency is
+f_s = a β G_o / (2π C_int), with a = 1/2 the sense share and G_o = I_range / (2 n U_T) the output
+pair's transconductance. For I_g well below 2 I_range the range cancels and f_s follows I_g.
 
 The gain current is the code part of the range, capped at its fixed part. A pfet copy of the code
 part feeds the knee node against a second fixed tap, a cascoded diode takes the excess, and its
@@ -96,9 +99,9 @@ so it leaks no more than a junction, because 0.1 pA on int moves the null by 1 p
 Currents
 ~~~~~~~~
 
-Every current is a copy of the code-scaled line ibias or of the fixed leg irect. The range current
-is a twelve-unit series stack on the vbn line plus a three-unit stack on the rectifier's bias
-units. A series stack carries about 20% more than its ratio, which only widens the range. Gain and
+Every current is a copy of the code-scaled line ibias or of the fixed leg irect. A twelve-unit
+series stack on the vbn line and a three-unit stack on the rectifier's bias units feed two pfet
+diodes of eight units, and the tail, the references and the replicas are copies of both. A series stack carries about 20% more than its ratio, which only widens the range. Gain and
 range come from the same stacks, so their ratio, and with it the schedule, does not depend on the
 stack error.
 
@@ -127,7 +130,7 @@ whose slope factor rises with current. Measured figures are from the schematic a
    * - split β at code 4
      - 0.43/(0.43 + 1.75) = 0.20
      - 0.17 (nfet side), 0.20 (pfet side)
-   * - f_s at code 4, a β G_o/(2π C)
+   * - f_s at code 4
      - 0.5 · 0.19 · 10 nS / (2π · 1.22 pF) = 125 Hz
      - 116 Hz (f0/8.5), margin 76 degrees
    * - f_s at code 1

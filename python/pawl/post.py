@@ -136,14 +136,13 @@ def channel(folder):
 def offset(folder):
     """Envelope with no input, and the step from a 0.1 nA to a 0.2 nA peak tone at f0."""
     frequency = printed(folder, "tran_f0_hz")
-    envelope = {}
+    means = {}
     for key in ("idle", "small", "large"):
         data, path = transient(folder, f"tran_{key}.raw")
         time = vector(data, "time", path)
-        envelope[key] = measure.mean(time, vector(data, "i(venv_sense)", path), frequency, OFFSET_PERIODS)
-        if key == "idle":
-            servo = measure.mean(time, vector(data, "i(vservo_sense)", path), frequency, OFFSET_PERIODS)
-            rectifier = measure.mean(time, vector(data, "i(vbp_sense)", path), frequency, OFFSET_PERIODS)
+        means[key] = {name: measure.mean(time, vector(data, name, path), frequency, OFFSET_PERIODS)
+                      for name in ("i(venv_sense)", "i(vservo_sense)", "i(vbp_sense)")}
+    envelope = {key: value["i(venv_sense)"] for key, value in means.items()}
     if min(envelope.values()) <= 0:
         raise measure.MeasureError("an envelope is not positive ({})".format(
             ", ".join(f"{key} {value:g} A" for key, value in envelope.items())))
@@ -152,8 +151,8 @@ def offset(folder):
         "small_step_pa": (envelope["large"] - envelope["small"]) * 1e12,
         "envelope_small_pa": envelope["small"] * 1e12,
         "envelope_large_pa": envelope["large"] * 1e12,
-        "servo_idle_pa": servo * 1e12,
-        "rect_idle_pa": rectifier * 1e12,
+        "servo_idle_pa": means["idle"]["i(vservo_sense)"] * 1e12,
+        "rect_idle_pa": means["idle"]["i(vbp_sense)"] * 1e12,
     }
 
 
