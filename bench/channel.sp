@@ -1,5 +1,6 @@
 * pawl_biquad channel: envelope at f0 and at 4 f0 for 1 nA peak inputs
 .param code=4 ipk=1n fsig=1k
+.csparam ipk={ipk}
 .include $ROOT/spice/pawl_biquad.spice
 .include $ROOT/bench/fixture.spice
 vdd_sense vdd 0 {vdd}
@@ -27,18 +28,16 @@ let step_4f0 = 1/(200*tran_4f0)
 let stop_4f0 = settle + 16/tran_4f0
 echo "tran_f0_hz = $&tran_f0"
 echo "tran_4f0_hz = $&tran_4f0"
-set freq_f0 = "$&tran_f0"
 set freq_4f0 = "$&tran_4f0"
 set run_f0 = "$&step_f0 $&stop_f0 0 $&step_f0"
 set run_4f0 = "$&step_4f0 $&stop_4f0 0 $&step_4f0"
 
-alterparam fsig=$freq_f0
-reset
+* alter, not alterparam and reset, which would reparse the netlist and its model cards
+alter @iin[sin] = [ 0 $&ipk $&tran_f0 ]
 tran $run_f0
 write tran.raw i(vbp_sense) i(venv_sense) i(vin_sense) vcm
 
-alterparam fsig=$freq_4f0
-reset
+alter @iin[sin] = [ 0 $&ipk $freq_4f0 ]
 tran $run_4f0
 write tran_4f0.raw i(venv_sense)
 .endc

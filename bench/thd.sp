@@ -21,11 +21,10 @@ echo "input_peak_na = $&input_peak_na"
 let step_f0 = 1/(200*tran_f0)
 let stop_f0 = 10*4/(2*pi*tran_f0) + 4/tran_f0
 echo "tran_f0_hz = $&tran_f0"
-set freq_f0 = "$&tran_f0"
 set run_f0 = "$&step_f0 $&stop_f0 0 $&step_f0"
 
-alterparam fsig=$freq_f0
-reset
+* alter, not alterparam and reset, which would reparse the netlist and its model cards
+alter @iin[sin] = [ 0 $&ipk $&tran_f0 ]
 tran $run_f0
 write tran.raw i(vbp_sense)
 .endc

@@ -157,3 +157,19 @@ def test_rising_crossing_without_a_crossing_fails():
         measure.rising_crossing([], -30)
     with pytest.raises(measure.MeasureError, match="finite"):
         measure.rising_crossing([(1.0, float("nan")), (2.0, -10.0)], -30)
+
+
+# WINDOWS
+def test_window_ending_inside_the_run():
+    time = np.linspace(0, 8e-3, 8001)
+    signal = np.where(time < 4e-3, 1.0, 3.0)
+    assert measure.mean(time, signal, 1000, 2, end=4e-3) == pytest.approx(1.0)
+    assert measure.mean(time, signal, 1000, 2) == pytest.approx(3.0)
+
+
+def test_window_past_the_run_or_before_it_fails():
+    time = np.linspace(0, 8e-3, 8001)
+    with pytest.raises(measure.MeasureError, match="after the run"):
+        measure.window(time, time, 1000, 2, end=9e-3)
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.window(time, time, 1000, 2, end=1e-3)

@@ -33,24 +33,19 @@ def post(kind, folder):
 
 
 # OFFSET
-def envelope_run(folder, name, peak, pedestal=PEDESTAL, servo=-2e-12):
-    """Envelope of a full-wave rectified tone over a pedestal, 8 periods of F0."""
-    time = np.linspace(0, 8 / F0, 8001)
-    envelope = pedestal + peak * np.abs(np.sin(2 * np.pi * F0 * time))
-    write_raw(folder / f"tran_{name}.raw", {
+def offset_case(folder, small=0.1e-9, large=0.2e-9, pedestal=PEDESTAL, servo=-2e-12):
+    """One run of three 8-period parts at F0: no input, then tones of peak small and large."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"some output\ntran_f0_hz = {F0}\ntone_small_s = {8 / F0}\ntone_large_s = {16 / F0}\n")
+    time = np.linspace(0, 24 / F0, 24001)
+    peak = np.select([time < 8 / F0, time < 16 / F0], [0.0, small], large)
+    sine = np.sin(2 * np.pi * F0 * time)
+    write_raw(folder / "tran.raw", {
         "time": time,
-        "i(venv_sense)": envelope,
-        "i(vbp_sense)": 0.3 * peak * np.sin(2 * np.pi * F0 * time),
+        "i(venv_sense)": pedestal + peak * np.abs(sine),
+        "i(vbp_sense)": 0.3 * peak * sine,
         "i(vservo_sense)": np.full_like(time, servo),
     })
-
-
-def offset_case(folder, small=0.1e-9, large=0.2e-9, pedestal=PEDESTAL):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").write_text(f"some output\ntran_f0_hz = {F0}\n")
-    envelope_run(folder, "idle", 0.0, pedestal)
-    envelope_run(folder, "small", small, pedestal)
-    envelope_run(folder, "large", large, pedestal)
     return folder
 
 
@@ -75,9 +70,9 @@ def test_swapped_tones_give_a_negative_step(tmp_path):
     assert figures["small_step_pa"] == pytest.approx(-2 / math.pi * 100, rel=1e-3)
 
 
-def test_missing_tone_fails(tmp_path):
+def test_missing_run_fails(tmp_path):
     folder = offset_case(tmp_path)
-    (folder / "tran_large.raw").unlink()
+    (folder / "tran.raw").unlink()
     code, figures, message = post("offset", folder)
     assert code != 0 and figures == {}
     assert "no such raw file" in message
@@ -85,8 +80,8 @@ def test_missing_tone_fails(tmp_path):
 
 def test_garbled_tone_fails(tmp_path):
     folder = offset_case(tmp_path)
-    text = (folder / "tran_small.raw").read_text().replace("\n 3\t", "\n 3\tx", 1)
-    (folder / "tran_small.raw").write_text(text)
+    text = (folder / "tran.raw").read_text().replace("\n 3\t", "\n 3\tx", 1)
+    (folder / "tran.raw").write_text(text)
     code, figures, message = post("offset", folder)
     assert code != 0 and figures == {}
     assert "unreadable" in message
@@ -98,6 +93,14 @@ def test_missing_frequency_fails(tmp_path):
     code, figures, message = post("offset", folder)
     assert code != 0 and figures == {}
     assert "tran_f0_hz" in message
+
+
+def test_missing_tone_start_fails(tmp_path):
+    folder = offset_case(tmp_path)
+    (folder / "run.log").write_text(f"tran_f0_hz = {F0}\ntone_small_s = {8 / F0}\n")
+    code, figures, message = post("offset", folder)
+    assert code != 0 and figures == {}
+    assert "tone_large_s" in message
 
 
 def test_negative_idle_envelope_fails(tmp_path):

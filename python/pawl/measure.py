@@ -40,15 +40,18 @@ def bandpass(frequency, response):
     return centre, centre / (high - low), 20 * np.log10(magnitude[peak])
 
 
-def window(time, signal, frequency, periods):
-    """The last whole periods of a transient, resampled to 64 points a period."""
+def window(time, signal, frequency, periods, end=None):
+    """Whole periods of a transient that end at end (default the run's end), 64 points a period."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if frequency <= 0 or periods < 1:
         raise MeasureError("frequency and period count must be positive")
-    start = time[-1] - periods / frequency
+    end = time[-1] if end is None else end
+    if end > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window ends at {end:g} s, after the run's end at {time[-1]:g} s")
+    start = end - periods / frequency
     if start < time[0]:
-        raise MeasureError(f"the run holds fewer than {periods} periods of {frequency:g} Hz")
+        raise MeasureError(f"the run holds fewer than {periods} periods of {frequency:g} Hz before {end:g} s")
     points = 64 * periods
     grid = start + np.arange(points) / (64 * frequency)
     return grid, np.interp(grid, time, signal)
@@ -68,8 +71,8 @@ def thd_db(time, signal, frequency, periods=4):
     return 10 * np.log10(np.sum(amplitudes[1:] ** 2) / amplitudes[0] ** 2)
 
 
-def mean(time, signal, frequency, periods=4):
-    _, samples = window(time, signal, frequency, periods)
+def mean(time, signal, frequency, periods=4, end=None):
+    _, samples = window(time, signal, frequency, periods, end)
     return samples.mean()
 
 

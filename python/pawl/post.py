@@ -134,13 +134,18 @@ def channel(folder):
 
 
 def offset(folder):
-    """Envelope with no input, and the step from a 0.1 nA to a 0.2 nA peak tone at f0."""
+    """Envelope with no input, and the step from a 0.1 nA to a 0.2 nA peak tone at f0.
+
+    One transient holds the three cases. Each is read over the periods just before the next
+    one starts, and the last over the run's end.
+    """
     frequency = printed(folder, "tran_f0_hz")
+    ends = {"idle": printed(folder, "tone_small_s"), "small": printed(folder, "tone_large_s"), "large": None}
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
     means = {}
-    for key in ("idle", "small", "large"):
-        data, path = transient(folder, f"tran_{key}.raw")
-        time = vector(data, "time", path)
-        means[key] = {name: measure.mean(time, vector(data, name, path), frequency, OFFSET_PERIODS)
+    for key, end in ends.items():
+        means[key] = {name: measure.mean(time, vector(data, name, path), frequency, OFFSET_PERIODS, end)
                       for name in ("i(venv_sense)", "i(vservo_sense)", "i(vbp_sense)")}
     envelope = {key: value["i(venv_sense)"] for key, value in means.items()}
     if min(envelope.values()) <= 0:
