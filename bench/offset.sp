@@ -3,7 +3,6 @@
 .include $ROOT/spice/pawl_biquad.spice
 .include $ROOT/bench/fixture.spice
 vdd_sense vdd 0 {vdd}
-.option klu
 
 * TONES
 * Two equal delayed sines beside the fixture's idle source. The second starts a whole number of
