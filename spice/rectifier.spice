@@ -112,12 +112,14 @@ xneg_out_cascode env neg neg_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad
 xneg_out2_main neg_out2_inner neg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second output side
 xneg_out2_cascode env neg neg_out2_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
 * positive half
-xpos_in_main pos_in_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
-xpos_in_cascode pos pos pos_in_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xpos_out_main pos_out_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
-xpos_out_cascode turn pos pos_out_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-xpos_out2_main pos_out2_inner pos vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second output side
-xpos_out2_cascode turn pos pos_out2_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
+* The nfet mirror is 1/8, because at ff_hot a 4/2 nfet carries the quiescent current with its
+* diode at 14 mV, where its outputs, at full drain voltage, carried 2.8 times as much.
+xpos_in_main pos_in_inner pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 keeps the diode 70 mV up at ff_hot
+xpos_in_cascode pos pos pos_in_inner vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64x the main device
+xpos_out_main pos_out_inner pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 keeps the diode 70 mV up at ff_hot
+xpos_out_cascode turn pos pos_out_inner vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64x the main device
+xpos_out2_main pos_out2_inner pos vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/8 keeps the diode 70 mV up at ff_hot
+xpos_out2_cascode turn pos pos_out2_inner vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64x the main device
 xturn_in_main turn_in_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
 xturn_in_cascode turn turn turn_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
 xturn_out_main turn_out_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
