@@ -45,13 +45,13 @@ block:
 CROSSINGS := ss_1v62_70c,ss_1v98_0c,ff_1v62_0c,ff_1v62_70c,sf,fs,ss_cap_low,ff_cap_high
 crossings: layout
 	@mkdir -p build
-	signoff sim bench/crossings.toml cf ota core bias_dac rectifier loop ac startup --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
+	signoff sim bench/crossings.toml cf ota core bias_dac rectifier loop ac startup offset servo_loop --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
 	status=$$?; cat build/crossings.log; exit $$status
 
 # The channel at code 1 over the mismatch seeds
 code1: layout
 	@mkdir -p build
-	signoff sim bench/crossings.toml code1 --corner tt --out build/code1 > build/code1.log; \
+	signoff sim bench/crossings.toml code1 code1_offset --corner tt --out build/code1 > build/code1.log; \
 	status=$$?; cat build/code1.log; exit $$status
 
 # Input peak for -30 dB THD at codes 1, 4, 16 and 31
