@@ -4,6 +4,10 @@
 .include $ROOT/bench/fixture.spice
 vdd_sense vdd 0 pwl(0 0 100u {vdd})
 
+* Gear integration, because the trapezoidal rule left the servo current and the supply current
+* alternating between two values on successive time points once every node had settled.
+.option method=gear
+
 .control
 save i(vdd_sense) i(vservo_sense) xdut.xcore.z1 xdut.xcore.z2 xdut.xcore.f2 bp xdut.xservo.int
 tran 20u 40m 0 20u uic

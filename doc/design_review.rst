@@ -100,7 +100,7 @@ planned for a later step says so.
      - blocks startup
      - The integrator is clamped at nU ln(16) either side of vref, and the startup bench judges
        the servo by its output current within 5 pA.
-     - startup row (12.8 ms at tt, corners not run yet)
+     - startup row at every corner
    * - R12
      - Servo loop at code 31. Copies of the class-AB halves put a pole near 50 to 80 Hz at the
        null, and f_s scaled to 775 Hz leaves 10 to 21 degrees.
@@ -113,4 +113,72 @@ planned for a later step says so.
        while a range of 90 pA × code does.
      - defeats the servo at code 1
      - Range of irect/3 plus ibias/12 per code step, 0.88 of it inside the clamps.
-     - idle_envelope rows. The code-1 run over the seeds is planned for the corners step.
+     - idle_envelope rows, and the code-1 run over the seeds (crossings note)
+
+Review of the servo as built
+----------------------------
+
+The offset servo changed the architecture, so before it was simulated at corners one reviewer who
+had no part in it read the specification, the plan, the as-built netlists and the servo's design
+note, and worked cases through it by hand from operating points at tt. Nothing was run at other
+corners for the review. The findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Code change while running, no input, tt. vref moves with code (0.695, 0.661 and 0.604 V at
+       codes 1, 4 and 31) while int holds its voltage against vss. A step from code 4 to 31
+       leaves int 57 mV off vref, so the servo sources about 2 nA into bp and decays with a
+       1.6 ms time constant. The envelope stays above 25 pA for 4 to 12 ms, depending on the
+       step (hand figures from the servo's measured output curve).
+     - minor
+     - None. The code is static on pins, so no row changes it while running. Returning C_int to
+       vref removes the step but made the offset transient four times slower at tt, so it was
+       not taken. The README states the settling after a code change.
+     - not simulated
+   * - S2
+     - Code 0 at ff_hot. The gain current is the code part, so at code 0 the integrator's inputs
+       fall to a few fA, below the junction leakage of int at 70 C (about 0.2 pA). int goes to a
+       clamp and the servo drives about 0.4 nA into bp of an idle channel (hand estimate).
+     - minor
+     - None. Code 0 has no row. The README states that an idle channel at code 0 can show an
+       envelope of this size.
+     - not simulated
+   * - S3
+     - Start-up, tt. From 5.0 to 6.5 ms int saws between 0.533 and 0.603 V every 0.9 ms, because
+       the clamp trips 35 mV outside the window and releases 35 mV inside it (two integrators in
+       series). The design note said the servo sits at the clamp.
+     - minor
+     - None. Start-up ends in linear settling, and the design note now describes the clamp's
+       cycling.
+     - startup row at every corner (17.1 ms at ss_cold)
+   * - S4
+     - CPU time. The offset bench took 92 s at code 4 and 151 s at code 31 at tt on the extracted
+       core, about 93 CPU minutes for its rows, because alterparam and reset reparse the
+       netlist with its model cards for each tone.
+     - eats margin
+     - The three cases run in one transient, with the tones started by delayed sources. The thd
+       and channel benches change their tone with alter. KLU, which took up to 40 iterations a
+       time point at ff_hot, is left out (failure notes, Channel).
+     - the time of the sign-off run, recorded with the results
+   * - S5
+     - The servo's design note and R11 and R13 gave figures from before the core was drawn, and
+       the clamp range listed as measured was a hand figure. The sweep at tt gives +0.725 and
+       -0.751 nA at code 4 and +3.04 and -3.11 nA at code 31, 0.79 to 0.85 of the range current.
+     - minor
+     - Figures taken again from the sign-off run on the drawn core.
+     - the design note and the README's table
+
+Found sound by the reviewer: the headroom at ss_cold of the output tail (about 0.2 V), the pfet gain
+device (0.4 V) and the sense copies (0.23 V at 1 nA peaks), the range against 4 sigma of the offset
+at codes 4 and 31, a residual near 1 pA, the sense pole at about 3.6 times the servo corner at
+ff_hot, f_s above f0/10 at ss_cold, start-up near 16 ms at ss_cold, the noise budget, and the
+supply. Not checked by the reviewer: the clamp loop's small-signal behaviour, the rectifier's input
+follower with the servo's capacitance on bp, and any seeded or corner run.

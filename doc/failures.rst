@@ -146,3 +146,23 @@ Servo
 - With the 4/2 mirrors under 8/0.25 cascodes the envelope gained 9% (idle 13.9 pA, step 70.7 pA at
   code 4), because the short cascodes let the output voltage reach the main devices. The
   cascodes are 16/0.5 (idle 12.3 pA, step 64.7 pA).
+
+Channel with the servo
+----------------------
+
+- At ff_hot the idle envelope read 27.4 pA at code 4 and 29.3 pA at code 31, against 25 pA. The
+  positive half's nfet mirror (4/2) carried the 3 pA quiescent current with its diode at 14 mV, so
+  the diode had almost no drain voltage while its outputs, at full drain voltage, carried 7.6 pA
+  each. The mirror is 1/8 under a 4/0.5 cascode, which holds the diode at 73 mV, and the idle
+  envelope reads 16.2 and 17.5 pA at ff_hot.
+- The offset bench ran for over 18 CPU minutes at ff_hot and at some seeds. With KLU the transient
+  took up to 40 Newton iterations a time point (14,561 for 383 points in 0.3 ms). The sparse
+  solver of ngspice took 146 for 74 points. The bench runs without KLU.
+- The offset bench spent most of its time reparsing. alterparam and reset read the netlist and
+  the model cards again for each tone. Its three cases now share one transient with delayed
+  tone sources, and thd and channel change their tone with alter (38 s instead of 99 s at tt,
+  code 4).
+- At fs and at ff with cap high the startup bench reported that the channel never settled. Every
+  node had settled, but the servo current and the supply current alternated between two values on
+  successive time points (+0.7 and -9.3 pA), the ringing of the trapezoidal rule. The startup
+  bench integrates with Gear's method (17.0 ms at ss_cold, as before).
