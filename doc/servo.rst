@@ -167,9 +167,14 @@ Ripple
 
 At 1 nA peak and f0 (thd bench, code 4) the servo's output at f0 is 119 pA, 12% of the band-pass
 current, as the high-pass response f_s/f0 predicts. Its second and third harmonics are 48.5 and
-51 dB below the band-pass fundamental. Most of them come from fol, whose crossover moves the
-sense currents by C_fol dV/dt near each zero crossing, and not from the loop. The thd row reads
--35.7 dB against -36.6 dB without the servo.
+51 dB below the band-pass fundamental.
+
+At code 31 the rectifier's follower no longer holds its input through the crossover, and bp
+carries a 3.6 mV third harmonic at 0.45 nA peak (tt). Every capacitance on bp turns that into
+current. The servo's output adds about 20 fF to bp, of which 15 fF are estimated wire loads, and at
+0.45 nA its output carries a 10 pA third harmonic. With the servo's output held on a fixed
+voltage instead of bp, the current into the rectifier reads -27.9 dB THD, and with it -22.7 dB.
+No row binds at code 31. The input full scale for -30 dB THD against code is listed in the README.
 
 Results at tt
 -------------
@@ -266,10 +271,13 @@ Start-up
 
 At power-up int starts near 0 V, below its window, so the servo sinks its full range from bp until
 the lower clamp has lifted int back into the window. The DAC and the core come up at about 3 ms,
-and z1 overshoots to 0.92 V at 5 ms, while gm_q's copy output sources into bp. The servo then sits
-at the lower clamp (0.84 nA sunk) and leaves it at about 6.5 ms, after which it settles linearly
-together with the core's loop. The startup bench judges the servo by its own output current with a
-5 pA tolerance and reads 12.8 ms at tt, against 9.8 ms for the slowest node of the core.
+and z1 overshoots while gm_q's copy output sources into bp. The clamp does not hold int still at
+the window's edge. It trips about 35 mV outside the window and releases about 35 mV inside it,
+because the clamp and the integrator form two integrators in series, so from 5.0 to 6.5 ms at tt
+int saws between 0.533 and 0.603 V every 0.9 ms and the output swings between -600 and -910 pA.
+After that the servo settles linearly together with the core's loop. The startup bench judges
+the servo by its own output current with a 5 pA tolerance. The servo is the last to settle at
+every corner.
 
 Response near f0
 ----------------
