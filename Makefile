@@ -54,9 +54,10 @@ code1: layout
 	signoff sim bench/crossings.toml code1 code1_offset --corner tt --out build/code1 > build/code1.log; \
 	status=$$?; cat build/code1.log; exit $$status
 
-# Input peak for -30 dB THD at codes 1, 4, 16 and 31
+# Input peak for -30 dB THD at codes 1, 4, 16 and 31, kept in doc/fullscale_tt.csv
 fullscale: layout
-	$(PYTHON) scripts/fullscale.py
+	$(PYTHON) scripts/fullscale.py > build/fullscale_tt.csv
+	cp build/fullscale_tt.csv doc/fullscale_tt.csv
 
 clean:
 	rm -rf build spec

@@ -110,7 +110,8 @@ Figures
 
 Hand estimates at code 4 and tt use n = 1.35 at pA and about 1.7 for the pfet pair at 0.44 nA,
 whose slope factor rises with current. Measured figures are from the schematic at tt
-(signoff sim, servo_loop, offset and noise benches).
+(signoff sim, servo_loop, offset and noise benches), before the core was drawn, except the
+clamp range.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +122,10 @@ whose slope factor rises with current. Measured figures are from the schematic a
    * - range current I_range, code 1, 4, 31
      - irect/3 + code · ibias_unit/12 = 0.37 + 0.092 code nA, 20% more from the stacks
      - 0.55, 0.88, 3.84 nA
-   * - range at the clamp (0.88 I_range), code 1, 4, 31
-     - at least 0.39, 0.66, 3.09 nA
-     - 0.48, 0.77, 3.38 nA
+   * - range at the clamp, code 4, 31
+     - 0.88 I_range
+     - +0.725 and -0.751 nA at code 4, +3.04 and -3.11 nA at code 31 (0.79 to 0.85 of I_range,
+       from a sweep of int at tt)
    * - gain current I_g, code 1, 4, 31
      - min(code part, fixed part)
      - 0.11, 0.43, 0.44 nA
@@ -176,95 +178,51 @@ current. The servo's output adds about 20 fF to bp, of which 15 fF are estimated
 voltage instead of bp, the current into the rectifier reads -27.9 dB THD, and with it -22.7 dB.
 No row binds at code 31. The input full scale for -30 dB THD against code is listed in the README.
 
-Results at tt
--------------
+Results
+-------
 
-Every locked row and the servo's own rows, schematic, tt, from signoff sim. The first cut's
-column is the run that the README's table records.
+The servo's rows from the sign-off run recorded in the README (drawn core extracted, the servo,
+rectifier and DAC as schematics). Every locked row of the channel is met with the servo in, and
+the README's table gives them.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - with the servo
-     - first cut
-   * - f0
-     - 750 to 1250 Hz
-     - 982.1
-     - 1000.2
-   * - q
-     - 1.7 to 2.4
-     - 2.073
-     - 2.094
-   * - f0_ratio
-     - 7 to 9
-     - 7.574
-     - 7.515
-   * - thd
-     - at most -30 dB
-     - -35.75
-     - -36.55
-   * - dynamic_range
-     - at least 36 dB
-     - 39.66
-     - 40.1
-   * - follower_pm
-     - at least 50 deg
-     - 58.29
-     - 58.3
-   * - supply_current
-     - at most 140 nA
-     - 98.62
-     - 94.49
-   * - channel_typ
-     - 0.48 to 0.8 nA
-     - 0.644
-     - 0.619
-   * - channel_rejection
-     - at least 12 dB
-     - 18.39
-     - 20.71
-   * - rectifier_stretch
-     - 0.85 to 1.15
-     - 1.016
-     - 0.996
-   * - startup
-     - at most 20 ms
-     - 12.78
-     - 9.31
-   * - q_code1, q_code16, q_code31
-     - 1.7 to 2.4
-     - 2.053, 2.158, 2.192
-     - 2.044, 2.157, 2.191
+     - tt
+     - worst (where)
    * - idle_envelope, code 4 and 31
      - at most 25 pA
-     - 12.26, 12.25
-     - 13 to 273 and 71 to 1488 over the seeds
+     - 12.0, 12.0
+     - 17.5 (ff_hot, code 31)
    * - idle_envelope_mismatch, 20 seeds
      - at most 25 pA
-     - 11.38 to 14.64
      -
+     - 13.7 (code 31, seed 20)
    * - small_step, code 4 and 31
      - 50.96 to 76.44 pA
-     - 64.68, 67.65
-     - 9.8 at code 31
+     - 65.0, 63.9
+     - 75.6 (ff_hot, code 31)
    * - small_step_mismatch, 20 seeds
      - 50.96 to 76.44 pA
-     - 60.2 to 70.6 (code 4), 61.2 to 75.3 (code 31)
      -
+     - 69.4 (code 31, seed 6)
    * - servo_pm, code 1, 4, 31
      - at least 50 deg
-     - 85.3, 76.3, 76.1
-     -
+     - 85.3, 76.3, 76.0
+     - 74.8 (ff_hot, code 4)
 
-The step at code 31 sits 6% high because the band-pass gain at f0 is 1.065 there, with or without
-the servo, and its spread over the seeds follows the spread of that gain (1.00 to 1.21). The worst
-seed is 1.5% inside the limit.
+The loop's unity-gain frequency f_s reads 36.8, 116 and 101 Hz at codes 1, 4 and 31 at tt, 93 Hz
+at code 4 at ss_cold (f0/8.6, above f0/10) and 50 Hz at code 1 at ff_hot (f0/5.4, below f0/5).
+Without the servo the idle envelope over the seeds at tt was 13 to 273 pA at code 4 and 71 to
+1488 pA at code 31.
 
-The offset bench costs about 30 s of CPU at code 4 and 45 s at code 31 for each run. The rows'
-40 seeded and 6 nominal runs take about 36 CPU minutes, most of it the 2 ms settling at code 31,
-where T/200 is 0.7 us.
+The step at code 31 sits high because the band-pass gain at f0 exceeds one there, with or without
+the servo, and its spread over the seeds follows the spread of that gain. At ff_hot the worst case
+is 1.1% inside the limit.
+
+The offset bench runs its three cases in one transient, 38 s at code 4 and 54 s at code 31 at tt.
 
 Start-up
 --------
@@ -284,17 +242,14 @@ Response near f0
 
 The sense poles lag the loop by about 34 degrees at 1 kHz, so at f0 the loop gain, about f_s/f0 in
 size, has a negative real part and lifts the band-pass gain instead of cutting it. At code 4 the
-peak gain reads +0.70 dB against +0.04 dB without the servo, f0 moves from 1000 to 982 Hz and Q from
+peak gain reads +0.70 dB against +0.04 dB without the servo (schematic core, tt), f0 moves from 1000 to 982 Hz and Q from
 2.09 to 2.07. The response stays linear. At code 31 the loop gain at f0 is 1.3% and the effect is
 small.
 
-Not yet shown
--------------
+Not covered
+-----------
 
-- The corners have not been run. The sense pole, f_s and the noise follow the PTAT currents, and
-  the stacks' error moves with the corner, so f_s at ss_cold (at least f0/10 at code 4) and the
-  noise at ff_hot (3.6 pA at tt against 4 pA) are the figures to check first.
-- The pfet split hangs from vdd through one pfet diode and one nfet follower, about 1.1 V at tt.
-  At ss_cold and 1.62 V sense_neg keeps about 0.7 V by hand, which the corner run must confirm.
-- The code-1 channel over the seeds, where the fixed part of the range matters most, is run with
-  the corners.
+- A code change while running leaves int where it was while vref moves with code, so the servo
+  needs 4 to 12 ms to return to its null (review finding S1, not simulated).
+- At code 0 the gain current is a few fA and int drifts to a clamp at 70 C, so an idle channel can
+  show about 0.4 nA of envelope (review finding S2, not simulated).

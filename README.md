@@ -1,6 +1,6 @@
 # pawl_biquad
 
-pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, and a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws 94.5 nA at code 4 and tt.
+pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror, and a slow servo nulls the DC current into the rectifier, so that silence reads as the rectifier's small pedestal and not as the filter's offset. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws 98.6 nA at code 4 and tt. The filter core is drawn in Magic and every channel figure below is simulated on its extraction.
 
 ```
    in (f1) ──►[CF1]── z1 ─┬─ C1 10 pF
@@ -8,40 +8,69 @@ pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction 
                │          └─►[OTA1] x+ ──► f2 ──►[CF2]── z2 ─┬─ C2 10 pF
                │                                             └─►[OTA2]
                └──────────────────────────── x- ◄──────────────────┘
-   gm_q x+ = bp ──►[rectifier]──► env ──► accelerator input mirror
-   iref, code[4:0] ──►[bias_dac]──► ibias = code·Iref/4 ──► every core current (tails, followers)
-                                 ──► vref, vcm, spare-output ties, rectifier bias
+   gm_q x+ ──► bp ──►[rectifier]──► env ──► accelerator input mirror
+               ▲          │ sense_pos, sense_neg (signed current at the class-AB stage)
+               └─[servo]◄─┘  integrator 1.2 pF, range about ±(0.4 + 0.09·code) nA
+   iref, code[4:0] ──►[bias_dac]──► ibias = code·Iref/4 ──► every core current (tails, followers), servo
+                                 ──► vref, vcm, spare-output ties, rectifier and servo fixed legs
 ```
 
-With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31.
+With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31. The servo's corner follows code up to code 4 and holds above (37, 116 and 101 Hz at codes 1, 4 and 31 at tt).
 
 ## Results
 
-Schematic transistors with junction areas and estimated wire loads, from before the core was drawn. Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-24 that ended SIGNOFF OPEN, typed out of that run's spec/values.csv by scripts/results_table.py. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt.
+Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-25 that ended SIGNOFF OPEN (584 s on 8 cores), typed out of that run's spec/values.csv by scripts/results_table.py. The schematic column comes from `signoff sim signoff/pawl_biquad.toml ac noise --schematic` on the same netlists. "extracted core" means that biquad_core is its Magic extraction (capacitance only) while bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads; the follower loop bench is a schematic row with loads taken from the extraction. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt. Where a row sweeps a code, the tt column gives one figure for each code.
 
-| row | limit | tt | worst (where) | status |
-|---|---|---|---|---|
-| f0 | ≥ 750 and ≤ 1250 Hz | 1000 | 1171 (ff_hot) | met |
-| q | ≥ 1.7 and ≤ 2.4 | 2.094 | 2.165 (ff_hot) | met |
-| q_mismatch | ≥ 1.7 and ≤ 2.4 |  | 2.331 (tt sample 13) | met |
-| f0_ratio | ≥ 7 and ≤ 9 | 7.515 | 7.373 (ss_cold) | met |
-| f0_ratio_mismatch | ≥ 7 and ≤ 9 |  | 7.403 (tt sample 2) | met |
-| thd | ≤ -30 dB | -36.55 | -35.38 (ss_cold) | met |
-| thd_mismatch | ≤ -30 dB |  | -33.91 (tt sample 4) | met |
-| dynamic_range | ≥ 36 dB | 40.1 | 39.22 (ff_hot) | met |
-| dynamic_range_stretch | ≥ 42 dB | 40.1 | 39.22 (ff_hot) | unmet (stretch) |
-| follower_pm | ≥ 50 deg | 58.3 | 58.26 (ss_cold) | met |
-| supply_current | ≤ 140 nA | 94.49 | 94.49 (tt) | met |
-| channel_typ | ≥ 0.48 and ≤ 0.8 nA | 0.6191 | 0.6191 (tt) | met |
-| channel_rejection | ≥ 12 dB | 20.71 | 20.07 (ss_cold) | met |
-| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | 0.996 | 0.9956 (ff_hot) | met (stretch) |
-| startup | ≤ 20 ms | 9.312 | 11.51 (ss_cold) | met |
-| model_f0 | ≤ 5 % | | | pending, not measured |
-| q_code1 | ≥ 1.7 and ≤ 2.4 | 2.044 | 2 (ss_cold) | met |
-| q_code16 | ≥ 1.7 and ≤ 2.4 | 2.157 | 2.267 (ff_hot) | met |
-| q_code31 | ≥ 1.7 and ≤ 2.4 | 2.191 | 2.315 (ff_hot) | met |
+| row | limit | source | tt | worst (where) | schematic tt, worst | status |
+|---|---|---|---|---|---|---|
+| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | met |
+| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | met |
+| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) | met |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) |  | met |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) |  | met |
+| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) |  | met |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) |  | met |
+| dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | met |
+| dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | unmet (stretch) |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  | met |
+| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) |  | met |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) |  | met |
+| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) |  | met |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) |  | met (stretch) |
+| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) |  | met |
+| model_f0 | ≤ 5 % | model | | |  | pending, not measured |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) |  | met |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) |  | met |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) |  | met |
+| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) |  | met |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) |  | met |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) |  | met |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) |  | met |
+| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) |  | met |
 
-Rows q_code1, q_code16 and q_code31 are the project's own. The table predates the offset servo. The servo's figures at tt, with every locked row rerun at tt, are in doc/servo.rst, and the corners have not been rerun with it. The channel bench of the same run read 1.017 nA peak reaching the input for a 1 nA source and 0.90 mV of ripple on vcm at tt. Open items, with their reasons, are in signoff/pending.
+Rows from q_code1 down are the project's own. The same run read 1.018 nA peak reaching the input for a 1 nA source and 0.98 mV of ripple on vcm at tt. biquad_core alone (signoff/biquad_core.toml) ended SIGNOFF PASS: DRC, LVS, core_q (2.100, 2.043, 2.168) and its planted fault. Open items, with their reasons, are in signoff/pending.
+
+f0 on the extraction reads 5.4% below the schematic (931 against 984 Hz at tt), mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below, although the capacitor's own plate lies between them (design failures, Layout). No row fails from it.
+
+The crossings of the ranges and the code-1 run over the seeds are recorded in doc/crossings.rst, with every row met at each crossing.
+
+### Input full scale
+
+The input peak at f0 for -30 dB THD of the current into the rectifier, at tt, from `make fullscale` (doc/fullscale_tt.csv):
+
+| code | f0 | input peak for -30 dB THD |
+|---|---|---|
+| 1 | 250 Hz | 0.37 nA |
+| 4 | 1 kHz | 1.42 nA |
+| 16 | 4 kHz | 2.2 nA |
+| 31 | 7.75 kHz | 0.10 nA (-30.0 dB at 0.1 nA, the lowest level run) |
+
+Full scale scales with the tails up to code 16. Above that the rectifier's input follower no longer holds bp through the crossover, and the capacitance on bp turns the glitch into odd harmonics. The servo's output adds about 20 fF there, and at code 31 the THD reads -27.9 dB at 0.45 nA with its output held off bp and -22.7 dB with it (doc/servo.rst, Ripple). No row binds at code 31, and the thd row at code 4 reads -35.5 dB.
+
+### Limits of use
+
+- The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (review finding S1, a hand figure).
+- At code 0 the channel is off, but the servo's integrator can drift to a clamp at 70 C and show about 0.4 nA of envelope (review finding S2, a hand figure).
 
 ## Layout
 
@@ -53,19 +82,7 @@ The core is drawn by layout/biquad_core.tcl from the kit's device generators, an
 - gm_q, each OTA, each follower and the bias lines have a p-tap ring of their own on vss, the only net that taps the substrate.
 - The devices stand in rows with a metal3 track for each net over its row. Ports and bias lines run on metal4 trunks beside the rows, and z1 and z2 on metal5 spines that also feed the array.
 
-The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction carries 3586 fF of wiring. The planted fault tests/faults/layout_cross_coupling.patch exchanges the drains of one half of gm_q's pair, and LVS catches it. signoff/biquad_core.toml holds these checks and the row core_q, which reads 2.100 at tt, 2.043 at ss_cold and 2.168 at ff_hot on the extracted core.
-
-The channel's rows f0, q, q_mismatch and dynamic_range now run on the extracted core. At tt they read:
-
-| row | schematic (table above) | extracted core |
-|---|---|---|
-| f0 | 1000 Hz | 947.7 Hz |
-| q | 2.094 | 2.124 |
-| q_mismatch, worst of 20 seeds | 2.331 | 2.325 (sample 18) |
-| dynamic_range | 40.1 dB | 40.3 dB |
-| follower_pm | 58.3 deg | 59.1 deg |
-
-follower_pm stays a schematic row, with the loads on f1, f2 and the loop nodes taken from the extraction. f0 reads 5% low mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below (Design failures, Layout). The ss_cold and ff_hot corners and the other benches have not been run on the extracted core yet.
+The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LVS, and its extraction carries 3586 fF of wiring. The planted fault tests/faults/layout_cross_coupling.patch exchanges the drains of one half of gm_q's pair, and LVS catches it. signoff/biquad_core.toml holds these checks and the row core_q, which reads 2.100 at tt, 2.043 at ss_cold and 2.168 at ff_hot on the extracted core, in the run of `signoff run signoff/biquad_core.toml` on 2026-12-25 that ended SIGNOFF PASS.
 
 ## Changes from the plan
 
@@ -75,6 +92,7 @@ follower_pm stays a schematic row, with the loads on f1, f2 and the loop nodes t
 - The pfet pairs are W = 80, L = 1 um. The pfet's slope factor rises with current at these levels, and narrower or longer pairs gave f0(16)/f0(2) below 7 at ss_cold.
 - The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the bp net's capacitance took enough charge to miss the THD limit.
 - The offset servo splits its sense currents ahead of the integrator, in the ratio of a gain current to the range current, instead of scaling a gain stage after it. Any static stage between the integrator and the output pair ties the transconductance to the range, because the integrator's window stays a few nU_T wide.
+- The rectifier's class-AB stage has a sense unit beside each input device for the servo, the replica stack is doubled to keep the pedestal, and each half-wave mirror has a second output side to restore the signal that the sense units take. The positive half's nfet mirror is 1/8 long, because a 4/2 mirror leaked 2.8 times the quiescent current at ff_hot.
 
 ## Blocks
 
@@ -105,16 +123,19 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 
 ## Use
 
-- `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ` and `make check` run it first.
 - `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
-- `make check` runs the tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or ERROR.
+- `make check` runs the tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. On 8 cores it takes about 11 minutes.
+- `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ`, `make check` and the runs below build it first.
+- `make crossings` and `make code1` run the benches at the crossings of the ranges and the channel at code 1 over the seeds (doc/crossings.rst), outside CI.
+- `make fullscale` finds the input peak for -30 dB THD at codes 1, 4, 16 and 31 (doc/fullscale_tt.csv), outside CI.
 - `make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold` runs one block bench outside signoff.
 
 The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan and the test or run that covers each finding.
+- doc/design_review.rst: the reviews of the plan and of the servo as built, and the test or run that covers each finding.
 - doc/failures.rst: design failures met, with cause and fix.
+- doc/servo.rst: the offset servo's design note.
+- doc/crossings.rst: the crossings of the ranges and the code-1 run over the seeds.
 - doc/layout.png: the drawn core, from `$PYTHON_EXE scripts/layout_png.py` after `make layout`.
-- doc/servo.rst: the offset servo's design note, with its figures at tt.
