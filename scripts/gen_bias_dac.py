@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write spice/bias_dac.spice, the code-scaled bias generator of the channel."""
 
-from pathlib import Path
+from netlist import mos, write
 
 BITS = 5
 UNIT = (12, 12)  # W, L of one mirror unit in um
@@ -9,16 +9,6 @@ REFERENCE_UNITS = 4  # iref diode, so one unit carries Iref0/4
 TIE_UNITS = 3  # each spare-output tie
 VCM_CELL = (3, 20)  # W, L of the vcm copy cell
 FOLLOWER_COPIES = 14  # vref follower, sized for the core's 2 I_B sink at code 4
-
-
-def mos(name, drain, gate, source, bulk, kind, width, length, note=""):
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29)
-    line = (
-        f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8"
-        f" w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
-    )
-    return f"{line} $ {note}" if note else line
 
 
 def series(name, drain, gate, source, bulk, kind, width, length, count, note):
@@ -162,9 +152,8 @@ def netlist():
         "",
         ".ends bias_dac",
     ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent.parent / "spice" / "bias_dac.spice"
-    target.write_text(netlist())
+    write("bias_dac", netlist())

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write spice/servo.spice, the slow loop that nulls the DC current into the rectifier."""
 
-from pathlib import Path
+from netlist import mos, write
 
 NUNIT = (2, 4)  # W, L of the nfet unit in um
 PUNIT = (2, 4)  # W, L of the pfet unit in um
@@ -14,16 +14,6 @@ LIFT_UNITS = 4
 WINDOW_UNITS = 16  # clamp window nU ln(16) either side of vref
 LIMIT_UNITS = 4  # clamp current, one unit is a quarter of the range
 CAP = (24.5, 24.5)  # integrating capacitor, W and L in um
-
-
-def mos(name, drain, gate, source, bulk, kind, width, length, note=""):
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29)
-    line = (
-        f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8"
-        f" w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
-    )
-    return f"{line} $ {note}" if note else line
 
 
 def nunit(name, drain, gate, source, note=""):
@@ -188,9 +178,8 @@ def netlist():
         "",
         ".ends servo",
     ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 if __name__ == "__main__":
-    target = Path(__file__).resolve().parent.parent / "spice" / "servo.spice"
-    target.write_text(netlist())
+    write("servo", netlist())
