@@ -142,3 +142,40 @@ def test_startup_without_the_servo_current_fails(tmp_path):
     code, figures, message = post("startup", folder)
     assert code != 0 and figures == {}
     assert "i(vservo_sense)" in message
+
+
+# ENVELOPE
+def envelope_case(folder, peak, gain=1.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"tran_f0_hz = {F0}\n")
+    time = np.linspace(0, 8 / F0, 8001)
+    sine = np.sin(2 * np.pi * F0 * time)
+    write_raw(folder / "tran.raw", {
+        "time": time,
+        "i(vbp_sense)": gain * peak * sine,
+        "i(venv_sense)": PEDESTAL + gain * peak * np.abs(sine),
+        "i(vin_sense)": peak * sine,
+    })
+    return folder
+
+
+def test_envelope_of_a_known_tone(tmp_path):
+    code, figures, _ = post("envelope", envelope_case(tmp_path, 1e-9))
+    assert code == 0
+    assert figures["envelope_na"] == pytest.approx(2 / math.pi + 0.012, rel=1e-3)
+    assert figures["in_peak_na"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_envelope_follows_a_doubled_gain_but_not_the_input(tmp_path):
+    _, single, _ = post("envelope", envelope_case(tmp_path / "single", 1e-9))
+    _, double, _ = post("envelope", envelope_case(tmp_path / "double", 1e-9, gain=2.0))
+    assert (double["envelope_na"] - 0.012) / (single["envelope_na"] - 0.012) == pytest.approx(2, rel=1e-3)
+    assert double["in_peak_na"] == pytest.approx(single["in_peak_na"], rel=1e-9)
+
+
+def test_envelope_without_its_run_fails(tmp_path):
+    folder = envelope_case(tmp_path, 1e-9)
+    (folder / "tran.raw").unlink()
+    code, figures, message = post("envelope", folder)
+    assert code != 0 and figures == {}
+    assert "no such raw file" in message

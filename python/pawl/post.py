@@ -161,6 +161,17 @@ def offset(folder):
     }
 
 
+def envelope(folder):
+    """Mean envelope and the peak current reaching the input, for one tone at f0."""
+    frequency = printed(folder, "tran_f0_hz")
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
+    return {
+        "envelope_na": measure.mean(time, vector(data, "i(venv_sense)", path), frequency, PERIODS) * 1e9,
+        "in_peak_na": measure.harmonics(time, vector(data, "i(vin_sense)", path), frequency, PERIODS, 1)[0] * 1e9,
+    }
+
+
 # Tolerances of settling: 2 mV on a state node, 5% of the final supply current, and 5 pA on
 # the current that the servo's capacitor sets.
 def startup(folder):
@@ -177,7 +188,7 @@ def startup(folder):
 
 
 KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup,
-         "offset": offset}
+         "offset": offset, "envelope": envelope}
 
 
 def main(argv):
