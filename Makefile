@@ -36,9 +36,11 @@ signoff: layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# One bench outside signoff: make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold [SEED=3]
-block:
-	scripts/block $(DECK) $(CORNER) $(SEED)
+# One bench of bench/crossings.toml at one corner, through signoff's header and netlist:
+# make block BENCH=rectifier CORNER=ss_cold
+BENCH ?= rectifier
+block: layout
+	signoff sim bench/crossings.toml $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/blocks/$(BENCH)
 
 # RUNS OUTSIDE CI
 # Each block's bench once at the crossings of the ranges

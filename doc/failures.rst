@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing the channel, with its cause and the fix. Figures come from the
-block benches in bench/blocks and the channel benches, run with scripts/block or signoff sim at
-the corner named.
+block benches in bench/blocks and the channel benches, run with signoff sim at the corner named
+(the earliest through a header script of the project's own, since removed).
 
 Rectifier
 ---------

@@ -128,7 +128,7 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 - `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ`, `make check` and the runs below build it first.
 - `make crossings` and `make code1` run the benches at the crossings of the ranges and the channel at code 1 over the seeds (doc/crossings.rst), outside CI.
 - `make fullscale` finds the input peak for -30 dB THD at codes 1, 4, 16 and 31 (doc/fullscale_tt.csv), outside CI.
-- `make block DECK=bench/blocks/rectifier.sp CORNER=ss_cold` runs one block bench outside signoff.
+- `make block BENCH=rectifier CORNER=ss_cold` runs one bench of bench/crossings.toml at one corner through `signoff sim`, which writes the corner's header and netlist.
 
 The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest, and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
