@@ -4,14 +4,14 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ check test signoff block layout crossings code1 fullscale clean
+.PHONY: typ check test signoff sweep datasheet block layout crossings code1 fullscale clean
 
 # Band-pass f0 and Q from .ac, and the envelope from a transient, at tt
 typ: layout
 	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 0 | grep -E '^(ac tt|row)'
 	signoff sim signoff/pawl_biquad.toml channel --corner tt --samples 0 | grep -E '^(channel tt|row)'
 
-check: test signoff
+check: test signoff sweep
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +35,26 @@ signoff: layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# f0 and Q at all 31 codes, transistors on the extracted core beside the model, in
+# doc/sweep_$(CORNER).csv. CI runs it at tt; make sweep CORNER=ss_cold and CORNER=ff_hot run outside CI.
+sweep: layout
+	@mkdir -p build/sweep
+	$(PYTHON) scripts/sweep.py --corner $(CORNER) > build/sweep/$(CORNER).csv
+	cat build/sweep/$(CORNER).csv
+	cp build/sweep/$(CORNER).csv doc/sweep_$(CORNER).csv
+
+# The datasheet's plots in doc/ from the sweep at tt, the envelope against input peak at codes 4
+# and 31, and the noise spectrum at code 4. Needs matplotlib; outside CI.
+ENVELOPE_PEAKS := 0.05n,0.1n,0.2n,0.3n,0.5n,0.7n,1n,1.5n,2n,3n
+PYTHON_EXE ?= python3
+datasheet: sweep
+	signoff sim bench/crossings.toml envelope --corner tt --samples 0 --at code=4,31 --at ipk=$(ENVELOPE_PEAKS) \
+		--out build/datasheet/envelope > build/datasheet-envelope.log; status=$$?; cat build/datasheet-envelope.log; exit $$status
+	signoff sim signoff/pawl_biquad.toml noise --corner tt --samples 0 --out build/datasheet/noise > build/datasheet-noise.log; \
+		cat build/datasheet-noise.log; grep -q '^noise tt:' build/datasheet-noise.log
+	$(PYTHON) scripts/plots.py
+	$(PYTHON_EXE) scripts/layout_png.py
 
 # One bench of bench/crossings.toml at one corner, through signoff's header and netlist:
 # make block BENCH=rectifier CORNER=ss_cold
