@@ -11,7 +11,8 @@ typ: layout
 	signoff sim signoff/pawl_biquad.toml ac --corner tt --samples 0 | grep -E '^(ac tt|row)'
 	signoff sim signoff/pawl_biquad.toml channel --corner tt --samples 0 | grep -E '^(channel tt|row)'
 
-check: test signoff sweep
+check: test signoff
+	$(MAKE) sweep CORNER=tt PARAMETERS=build/signoff/pawl_biquad/spec/model/tt/model.json
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -38,9 +39,11 @@ signoff: layout
 
 # f0 and Q at all 31 codes, transistors on the extracted core beside the model, in
 # doc/sweep_$(CORNER).csv. CI runs it at tt; make sweep CORNER=ss_cold and CORNER=ff_hot run outside CI.
+# In make check it takes the model that the sign-off run has just built at tt.
+PARAMETERS ?=
 sweep: layout
 	@mkdir -p build/sweep
-	$(PYTHON) scripts/sweep.py --corner $(CORNER) > build/sweep/$(CORNER).csv
+	$(PYTHON) scripts/sweep.py --corner $(CORNER) $(if $(PARAMETERS),--parameters $(PARAMETERS)) > build/sweep/$(CORNER).csv
 	cat build/sweep/$(CORNER).csv
 	cp build/sweep/$(CORNER).csv doc/sweep_$(CORNER).csv
 

@@ -1,19 +1,29 @@
 #!/usr/bin/env python3
-"""Type out the README's table of results from a signoff run's spec/values.csv.
+"""Type out the table of results of the README and the datasheet from a signoff run's spec/values.csv.
 
 A second values.csv, from `signoff sim ... --schematic`, adds the schematic figure of each row
-that it holds beside the figure on the extracted core.
+that it holds beside the figure on the extracted core. The model's figures come from the model
+bench's logs in the same run. With --runs the table names the run behind each column.
 """
 
+import argparse
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from pawl.post import printed  # noqa: E402
 
 # Benches that simulate no drawn cell: the follower loop takes the core's cells as schematics.
 SCHEMATIC_BENCHES = {"loop"}
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# Rows that the model predicts, and the figure its bench prints for each
+MODEL_FIGURES = {"f0": "f0_model_hz", "q": "q_model", "dynamic_range": "dr_model_db",
+                 "dynamic_range_stretch": "dr_model_db"}
 
 
 def rows():
@@ -54,12 +64,28 @@ def summary(row, found):
     return typ, f"{value:.4g} ({where})"
 
 
-def main(values_path, schematic_path=None):
+def model_values(spec_folder):
+    """{row: [(corner, figure)]} from the model bench's log at each corner of the run."""
+    found = {}
+    for corner in CORNERS:
+        log = spec_folder / "model" / corner / "command.log"
+        if not log.is_file():
+            continue
+        for row, figure in MODEL_FIGURES.items():
+            found.setdefault(row, []).append((corner, printed(log.parent, figure, log.name)))
+    return found
+
+
+def main(values_path, schematic_path=None, runs=None):
     values = read_values(values_path)
     schematic = read_values(schematic_path) if schematic_path else {}
+    predicted = model_values(Path(values_path).parent)
     pending = (ROOT / "signoff/pending").read_text()
-    print("| row | limit | source | tt | worst (where) | schematic tt, worst | status |")
-    print("|---|---|---|---|---|---|---|")
+    header = "| row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status |"
+    if runs:
+        header += " run |"
+    print(header)
+    print("|---" * (header.count("|") - 1) + "|")
     for row in rows():
         bench = row["figure"].split(".")[0]
         source = "model" if bench == "model" else "schematic" if bench in SCHEMATIC_BENCHES else "extracted core"
@@ -69,17 +95,26 @@ def main(values_path, schematic_path=None):
         if row["name"] in schematic:
             schematic_typ, schematic_worst = summary(row, schematic[row["name"]])
             beside = f"{schematic_typ}, {schematic_worst}".strip(", ")
+        model_typ, model_worst = summary(row, predicted.get(row["name"], []))
+        model = f"{model_typ}, {model_worst}".strip(", ")
+        run = ""
+        if runs:
+            run = f" {runs[0]}{', ' + runs[1] if beside and len(runs) > 1 else ''} |"
         if not found:
-            print(f"| {row['name']} | {limit_text(row)} | {source} | | | {beside} | pending, not measured |")
+            print(f"| {row['name']} | {limit_text(row)} | {source} | | | {beside} | {model} | pending, not measured |{run}")
             continue
         worst_value = min((value for _, value in found), key=lambda value: margin(row, value))
         if margin(row, worst_value) >= 0:
             status = "met (stretch)" if row.get("stretch") else "met"
         else:
             status = "unmet (stretch)" if row.get("stretch") else "pending" if f":spec:{row['name']} " in pending else "unmet"
-        print(f"| {row['name']} | {limit_text(row)} | {source} | {typ} | {worst} | {beside} | {status} |")
+        print(f"| {row['name']} | {limit_text(row)} | {source} | {typ} | {worst} | {beside} | {model} | {status} |{run}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/pawl_biquad/spec/values.csv",
-         sys.argv[2] if len(sys.argv) > 2 else None)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="?", type=Path, default=ROOT / "build/signoff/pawl_biquad/spec/values.csv")
+    parser.add_argument("schematic", nargs="?", type=Path)
+    parser.add_argument("--runs", nargs="+", help="names of the sign-off run and of the schematic run")
+    arguments = parser.parse_args()
+    main(arguments.values, arguments.schematic, arguments.runs)

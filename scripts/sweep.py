@@ -48,7 +48,10 @@ def model_prediction(corner, out, cores):
     path = out / "spec" / "model" / corner / "model.json"
     if not path.is_file():
         raise measure.MeasureError(f"the model bench wrote no {path}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    parameters = model.load(path)
+    return prediction(model.load(path))
+
+
+def prediction(parameters):
     return {code: model.f0_q(parameters, code)[:2] for code in CODES}
 
 
@@ -72,10 +75,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("-j", "--cores", type=int, default=8)
+    parser.add_argument("--parameters", type=Path, help="model.json of a model bench already run at the corner")
     arguments = parser.parse_args()
     folder = ROOT / "build" / "sweep" / arguments.corner
     measured = transistors(arguments.corner, folder / "ac", arguments.cores)
-    predicted = model_prediction(arguments.corner, folder / "model", arguments.cores)
+    if arguments.parameters:
+        predicted = prediction(model.load(arguments.parameters))
+    else:
+        predicted = model_prediction(arguments.corner, folder / "model", arguments.cores)
     lines, misses = table(arguments.corner, measured, predicted)
     print("\n".join(lines))
     if misses:
