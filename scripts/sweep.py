@@ -42,17 +42,13 @@ def transistors(corner, out, cores):
     return found
 
 
-def model_prediction(corner, out, cores):
-    """{code: (f0, q)} of the model whose parameters the model bench took from block decks at the corner."""
+def model_bench(corner, out, cores):
+    """Parameter file that the model bench wrote from the block decks at the corner."""
     done = simulate(corner, ["model"], out, cores)
     path = out / "spec" / "model" / corner / "model.json"
     if not path.is_file():
         raise measure.MeasureError(f"the model bench wrote no {path}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return prediction(model.load(path))
-
-
-def prediction(parameters):
-    return {code: model.f0_q(parameters, code)[:2] for code in CODES}
+    return path
 
 
 def table(corner, measured, predicted):
@@ -79,10 +75,10 @@ def main():
     arguments = parser.parse_args()
     folder = ROOT / "build" / "sweep" / arguments.corner
     measured = transistors(arguments.corner, folder / "ac", arguments.cores)
-    if arguments.parameters:
-        predicted = prediction(model.load(arguments.parameters))
-    else:
-        predicted = model_prediction(arguments.corner, folder / "model", arguments.cores)
+    parameters = model.load(arguments.parameters or model_bench(arguments.corner, folder / "model", arguments.cores))
+    # the plots take the model from here
+    parameters.save(folder / "model.json")
+    predicted = {code: model.f0_q(parameters, code)[:2] for code in CODES}
     lines, misses = table(arguments.corner, measured, predicted)
     print("\n".join(lines))
     if misses:

@@ -1,0 +1,167 @@
+# pawl_biquad datasheet
+
+pawl_biquad is one band-pass channel of an analog feature-extraction front end for an always-on keyword-spotting accelerator, in SKY130 at transistor level. A current input is filtered by a current-mode biquad at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current, and an offset servo nulls the DC current into the rectifier. The channel is untrimmed, draws 98.6 nA at code 4 from 1.8 V, and its filter core is drawn in Magic (51,321 µm²). It is meant to be repeated sixteen times in a bank that shares one bias mirror.
+
+The filter is the two-CFTA biquad of Walde and Ahmad ("Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)"), with two grounded capacitors and a grounded conductance, so that
+
+    f0 = sqrt(gm1 gm2 / (C1 C2)) / 2π        Q = sqrt(gm1 gm2 C1 / C2) / G1
+
+With C1 = C2 = 10 pF and gm1 = gm2 = gm this is f0 = gm / 2πC and Q = gm / G1. Every transconductor runs in weak inversion, so gm = I_B / (2 n V_T), and every core current is a copy of one code-scaled current from a 5-bit DAC.
+
+![band-pass response](bandpass.png)
+
+## Pins
+
+| pin | direction | function |
+| --- | --- | --- |
+| in | current in | signal input, held at the f-node level |
+| vcm | out | replica of the f-node level, the DC return of the source resistance |
+| env | current out | envelope current into the accelerator's input mirror |
+| iref | current in | PTAT reference current, pulled out of the pin |
+| code0 … code4 | in | static binary code, f0 = code × 250 Hz |
+| lp, bpq | current out | spare outputs of the core, held by 3.4 nA class-A ties |
+| vdd, vss | supply | |
+
+## Operating conditions
+
+| parameter | condition |
+| --- | --- |
+| supply | 1.62 to 1.98 V, 1.8 V typical |
+| temperature | 0 to 70 C |
+| reference | Iref0 · (T + 273.15) / 300.15 out of iref, Iref0 = 4.42 nA |
+| code | 1 to 31, static; 0 turns the channel off |
+| signal source | sine current with 1 pF to vss and 100 MΩ from in to vcm |
+| envelope load | diode-connected nfet_01v8, W = 2 µm, L = 2 µm |
+| corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance), ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance) |
+
+Iref0 was sized once at tt on the schematic so that code 4 gives 1 kHz, and then kept fixed. The extracted core reads 931 Hz at tt, which is inside the ±25% of the f0 row (see Layout).
+
+## Results
+
+All rows are at code 4 unless a code is named. The channel figures come from `signoff run signoff/pawl_biquad.toml` on 2026-12-25 (run S, SIGNOFF PASS, 715 s on 8 cores), in which biquad_core is its Magic extraction (capacitance only) and bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/pawl_biquad.toml ac noise --schematic` on the same day (run T). The model column is the model bench of run S at each corner, whose parameters come from block decks and never from the channel. Mismatch rows run 20 fixed seeds at tt. The table is typed out by `scripts/results_table.py --runs S T`.
+
+| row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status | run |
+|---|---|---|---|---|---|---|---|---|
+| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | 929.8, 797.4 (ss_cold) | met | S, T |
+| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | 2.115, 2.185 (ff_hot) | met | S, T |
+| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) |  | met | S, T |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) |  |  | met | S |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) |  |  | met | S |
+| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) |  |  | met | S |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) |  |  | met | S |
+| dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | met | S, T |
+| dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | unmet (stretch) | S, T |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  |  | met | S |
+| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) |  |  | met | S |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) |  |  | met | S |
+| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) |  |  | met | S |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) |  |  | met (stretch) | S |
+| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) |  |  | met | S |
+| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) |  |  | met | S |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) |  |  | met | S |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) |  |  | met | S |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) |  |  | met | S |
+| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) |  |  | met | S |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) |  |  | met | S |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) |  |  | met | S |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) |  |  | met | S |
+| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) |  |  | met | S |
+
+The stretch row for 42 dB of dynamic range is unmet (39.1 dB at ff_hot). gm_q's output sink, its turnarounds and the diode loads lead the noise, and the rectifier holds its input, so all of their noise current reaches it. A stretch row gates nothing, and the row stays on the pending list with this figure.
+
+biquad_core alone passes `signoff run signoff/biquad_core.toml` (SIGNOFF PASS on 2026-12-25): DRC with the kit's KLayout deck and Magic's rules, LVS against spice/biquad_core.spice, and core_q at 2.100 (tt), 2.043 (ss_cold) and 2.168 (ff_hot).
+
+## Tuning and Q
+
+![f0 and Q against code](tuning.png)
+
+f0 follows code from 244 Hz at code 1 to 6.77 kHz at code 31 at tt, and Q stays between 2.04 and 2.35 at every code and corner. At tt Q rises from 2.09 at code 1 to 2.22 at code 31. The sweep is `make sweep` (doc/sweep_tt.csv, and doc/sweep_ss_cold.csv and doc/sweep_ff_hot.csv from `make sweep CORNER=ss_cold` and `CORNER=ff_hot`, outside CI), which runs the channel's .ac on the extracted core at all 31 codes beside the model at the same corner.
+
+| corner | worst f0 error of the model | worst Q error of the model |
+| --- | --- | --- |
+| tt | -0.33% (code 23) | 0.52% (code 6) |
+| ss_cold | -0.27% (code 23) | 0.56% (code 12) |
+| ff_hot | -1.70% (code 1) | 0.44% (code 5) |
+
+No code differs by more than 5% in f0 or 10% in Q. The largest error is at code 1 at ff_hot, where the model's response is the transistors' shifted down in frequency by 1.7% at the same peak gain, which is an error of about 3.4% in gm1 gm2 / C1 C2. The servo accounts for 0.2% of it in the model. The rest has not been traced to a block.
+
+## Envelope
+
+![envelope against input](envelope.png)
+
+The envelope at f0 is 0.646 nA for a 1 nA peak at tt, against 2/π = 0.637 nA, and the rectifier's mean output is 1.008 of 2/π of the peak of its input current at the worst corner. With no input the envelope is the class-AB pedestal with the servo's residual, at most 17.5 pA over the corners (ff_hot, code 31) and 13.7 pA over the seeds. A step from a 0.1 to a 0.2 nA tone reads 62.6 to 75.6 pA over the corners and 59.1 to 69.4 pA over the seeds, against 63.7 pA for an ideal full-wave rectifier.
+
+The model's envelope is the rectifier's block bench (envelope against peak and frequency, pedestal included) driven by the model's band-pass gain. From 0.05 to 1 nA it is within 7% of the transistors at codes 4 and 31 (run of `make datasheet` on 2026-12-25). Above that the filter itself compresses, which the model leaves out, and at 2 nA it reads 13% high at code 4. At code 31 the transistors' envelope rises faster than the input above 1.5 nA (1.66 nA at a 2 nA peak and 2.82 nA at 3 nA), far above that code's full scale.
+
+## Noise and dynamic range
+
+![output noise](noise.png)
+
+The output noise is integrated from 100 Hz to 20 kHz and referred to the input by the peak band-pass gain. The dynamic range against a 1 nA peak is 39.9 dB at tt and 39.1 dB at ff_hot on the extracted core, and the model predicts 39.9 and 39.1 dB from the blocks' noise densities.
+
+## Input full scale
+
+![full scale against code](fullscale.png)
+
+The input peak at f0 for -30 dB THD of the current into the rectifier, from `make fullscale` at tt (doc/fullscale_tt.csv):
+
+| code | f0 | input peak for -30 dB THD |
+| --- | --- | --- |
+| 1 | 250 Hz | 0.37 nA |
+| 4 | 1 kHz | 1.42 nA |
+| 16 | 4 kHz | 2.2 nA |
+| 31 | 7.75 kHz | 0.10 nA |
+
+Full scale follows the tails up to code 16. At code 31 the rectifier's input follower no longer holds bp through the crossover, and the capacitance on bp turns the glitch into odd harmonics. The model counts the tanh of each pair and the rectifier's class-A limit, but neither the crossover nor the compression of the followers and mirrors. It reads 0.49, 1.92 and 3.50 nA at codes 1, 4 and 16, 30 to 60% above the transistors, and 3.48 nA at code 31. From about code 8 up its curve is set by the rectifier's class-A limit of 3.3 nA. Its full scale is therefore an upper bound, and the THD row is held on transistors.
+
+## Layout
+
+![layout](layout.png)
+
+The core holds both CFTAs, gm_q, the bias-line references, C1, C2 and the lead capacitor in 51,321 µm² (layout/biquad_core.tcl, drawn from the kit's device generators). C1 and C2 are one point-symmetric array of twelve MIM units, the pairs are ABBA with end dummies, and each block has a guard ring on vss. On the extraction f0 reads 5.4% below the schematic (931 against 984 Hz at tt), mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below.
+
+## Changes from the two-CFTA circuit
+
+- The transconductors run in weak inversion (gm = I_B / 2nV_T), so 1 kHz with 10 pF takes gm = 62.8 nS from a few nA of tail current, and the channel stays under 140 nA.
+- The bench supplies a PTAT reference, so gm/C holds over temperature. It was sized once, so that code 4 gives 1 kHz at tt, and then kept fixed.
+- The grounded resistor is a third transconductor (gm_q) wired as a conductance, so Q is a current ratio. gm_q's tail has one unit against the OTAs' two, so G1 = gm/2 and Q = 2 at every code. Its x+ copy is the band-pass output.
+- A 5-bit binary-weighted PMOS mirror sets every core current, the followers' class-A legs and loop amplifiers included, so the follower bandwidth follows f0 and Q holds from code 1 to 31. With a fixed follower bias Q rose towards code 31.
+- A 1.41 pF lead capacitor from z1 to f2 cancels the lag of the OTAs' mirrors, which sit at 20 to 30 f0 because of the gate area needed for matching. It adds gm2 Cff to the damping term.
+- The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the charge on bp's capacitance broke the THD limit.
+- An offset servo senses the signed current at the rectifier's class-AB stage and integrates it on 1.2 pF into a push-pull correction at bp. Its corner follows code up to code 4 and holds above (37, 116 and 101 Hz at codes 1, 4 and 31 at tt), so that mismatch offset of the filter reads as no envelope.
+
+## Model
+
+python/pawl/model.py predicts the channel from block figures at one corner. The core is two nodes, z1 and z2, whose currents sum to zero:
+
+    (s(C1 + Cff + Cc) - s Cff Z2 (gm1 + s Cff) + Y1 + G1) v1 + (α1 gm2 - s Cc) v2 = α1 i_in
+    -(α2 (gm1 + s Cff) + s Cc) v1 + (s(C2 + Cc) + Y2) v2 = 0
+
+With ideal followers and only the named elements, this is
+
+    D(s) = s² (C1 + Cff) C2 + s (C2 G1 + α1 α2 gm2 Cff) + α1 α2 gm1 gm2
+
+which for Cff = 0 is the paper's characteristic equation, except that α2 does not multiply s C2 G1, because G1 is grounded at z1 and its current passes no follower. Each gm is complex and taken at frequency with its mirror lag, each α is the follower's complex tracking with its own load, and Y1 and Y2 hold the followers' z admittances, the pairs' input admittances and the wiring. vref is a third node, loaded by the DAC's output impedance, because the pair tails pull it. The band-pass current is gm_q's copy gq v1 less the servo's correction, T = f_s S(f) / jf.
+
+The model bench (`python3 python/pawl/model_bench.py`, bench model of signoff/pawl_biquad.toml) runs these block decks through signoff's header and netlist at the corner, and then the channel's .ac at code 4:
+
+| deck | figures |
+| --- | --- |
+| bench/blocks/mim.sp | capacitance of each MIM size, fitted as ca (w + d)(l + d) |
+| bench/blocks/bias_dac_codes.sp | the unit current of each bit, the leakage of an off unit, vref and vcm levels, impedances and noise |
+| bench/blocks/ota.sp | gm of each output per ampere of bias against frequency, tails, input, cross and output admittances, output noise |
+| bench/blocks/cf.sp | α, input impedance, z admittance and noise of each follower with its real load |
+| bench/blocks/servo.sp | the servo's loop gain, the share of bp's current that reaches the rectifier, and their noise |
+| bench/blocks/rectifier_envelope.sp | the envelope against input peak and frequency, and the class-A limit |
+
+C1, C2, Cff and the wiring are read from the netlist that the channel runs, so the drawn core enters as its extraction. The bench prints f0_model_hz, q_model and f0_error_pct for the row model_f0, and fails when a deck fails or a figure is missing. f0_error_pct reads 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot in run S.
+
+The model leaves out the compression of the fundamental, the rectifier's crossover and the followers' class-A limits, so its THD and full scale are optimistic and its envelope holds only below about 1.5 nA.
+
+The planted fault tests/faults/gm_q_tail_from_ota_units.patch gives gm_q's tail two units, as each OTA has. G1 then equals gm, and at tt on the extracted core Q falls from 2.111 to 1.056 and q_model from 2.115 to 1.057, while f0_error_pct stays at 0.14%. Its [[fault]] entry fails the row q.
+
+## Limits of use
+
+- The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (a hand figure).
+- At code 0 the channel is off, but the servo's integrator can drift to a clamp at 70 C and show about 0.4 nA of envelope (a hand figure).
+- Above code 16 the input full scale falls, to 0.10 nA at code 31.
