@@ -19,34 +19,34 @@ With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in
 
 ## Results
 
-Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-25 that ended SIGNOFF PASS (715 s on 8 cores), typed out of that run's spec/values.csv by scripts/results_table.py. The schematic column comes from `signoff sim signoff/pawl_biquad.toml ac noise --schematic` on the same netlists, and the model column from the model bench of the same run, whose parameters come from block decks at each corner (doc/datasheet.md, Model). "extracted core" means that biquad_core is its Magic extraction (capacitance only) while bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads; the follower loop bench is a schematic row with loads taken from the extraction. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt. Where a row sweeps a code, the tt column gives one figure for each code.
+Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-25 that ended SIGNOFF PASS (715 s on 8 cores), typed out of that run's spec/values.csv by scripts/results_table.py. The schematic column comes from `signoff sim signoff/pawl_biquad.toml` with every bench and `--schematic` on the same netlists (622 s), and the model column from the model bench of the same run, whose parameters come from block decks at each corner (doc/datasheet.md, Model). "extracted core" means that biquad_core is its Magic extraction (capacitance only) while bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads; the follower loop bench is a schematic row with loads taken from the extraction. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt. Where a row sweeps a code, the tt column gives one figure for each code.
 
 | row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status |
 |---|---|---|---|---|---|---|---|
 | f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | 929.8, 797.4 (ss_cold) | met |
 | q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | 2.115, 2.185 (ff_hot) | met |
 | q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) |  | met |
-| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) |  |  | met |
-| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) |  |  | met |
-| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) |  |  | met |
-| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) |  |  | met |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) | 7.573, 7.41 (ss_cold) |  | met |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) | 7.453 (tt sample 2) |  | met |
+| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) | -35.8, -34.74 (ss_cold) |  | met |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) | -33.45 (tt sample 7) |  | met |
 | dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | met |
 | dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | unmet (stretch) |
-| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  |  | met |
-| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) |  |  | met |
-| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) |  |  | met |
-| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) |  |  | met |
-| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) |  |  | met (stretch) |
-| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) |  |  | met |
-| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) |  |  | met |
-| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) |  |  | met |
-| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) |  |  | met |
-| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) |  |  | met |
-| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) |  |  | met |
-| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) |  |  | met |
-| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) |  |  | met |
-| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) |  |  | met |
-| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) |  |  | met |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) | 59.08, 58.92 (ss_cold) |  | met |
+| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) | 98.61, 98.61 (tt) |  | met |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) | 0.6365, 0.6365 (tt) |  | met |
+| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) | 18.42, 18.02 (ss_cold) |  | met |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) | 1.007, 1.007 (ss_cold) |  | met (stretch) |
+| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) | 12.1, 16.12 (ss_cold) |  | met |
+| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) | 0.001204, 0.02074 (ss_cold) |  | met |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) | 2.05, 2.104 (ff_hot) |  | met |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) | 2.157, 2.263 (ff_hot) |  | met |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) | 2.191, 2.316 (ff_hot) |  | met |
+| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) | 12.01, 12.01, 17.53 (ff_hot code=31) |  | met |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) | 14.37 (tt code=31 sample 8) |  | met |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) | 63.91, 65.63, 74.79 (ff_hot code=31) |  | met |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) | 73.42 (tt code=31 sample 5) |  | met |
+| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) | 85.31, 76.32, 76.05, 74.76 (ff_hot code=4) |  | met |
 
 The model (python/pawl/model.py) predicts f0 at code 4 within 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot of the extracted transistors, and over all 31 codes within 1.7% in f0 (code 1 at ff_hot) and 0.56% in Q, from `make sweep` at each corner (doc/sweep_tt.csv, doc/sweep_ss_cold.csv, doc/sweep_ff_hot.csv). Rows from q_code1 down are the project's own. The same run read 1.018 nA peak reaching the input for a 1 nA source and 0.98 mV of ripple on vcm at tt. biquad_core alone (signoff/biquad_core.toml) ended SIGNOFF PASS: DRC, LVS, core_q (2.100, 2.043, 2.168) and its planted fault. Open items, with their reasons, are in signoff/pending.
 

@@ -38,34 +38,34 @@ Iref0 was sized once at tt on the schematic so that code 4 gives 1 kHz, and then
 
 ## Results
 
-All rows are at code 4 unless a code is named. The channel figures come from `signoff run signoff/pawl_biquad.toml` on 2026-12-25 (run S, SIGNOFF PASS, 715 s on 8 cores), in which biquad_core is its Magic extraction (capacitance only) and bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/pawl_biquad.toml ac noise --schematic` on the same day (run T). The model column is the model bench of run S at each corner, whose parameters come from block decks and never from the channel. Mismatch rows run 20 fixed seeds at tt. The table is typed out by `scripts/results_table.py --runs S T`.
+All rows are at code 4 unless a code is named. The channel figures come from `signoff run signoff/pawl_biquad.toml` on 2026-12-25 (run S, SIGNOFF PASS, 715 s on 8 cores), in which biquad_core is its Magic extraction (capacitance only) and bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/pawl_biquad.toml` with every bench and `--schematic` on the same day (run T, 622 s), in which every cell is its schematic with estimated wire loads. The model column is the model bench of run S at each corner, whose parameters come from block decks and never from the channel. Mismatch rows run 20 fixed seeds at tt. The table is typed out by `scripts/results_table.py --runs S T`.
 
 | row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status | run |
 |---|---|---|---|---|---|---|---|---|
 | f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | 929.8, 797.4 (ss_cold) | met | S, T |
 | q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | 2.115, 2.185 (ff_hot) | met | S, T |
 | q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) |  | met | S, T |
-| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) |  |  | met | S |
-| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) |  |  | met | S |
-| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) |  |  | met | S |
-| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) |  |  | met | S |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) | 7.573, 7.41 (ss_cold) |  | met | S, T |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) | 7.453 (tt sample 2) |  | met | S, T |
+| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) | -35.8, -34.74 (ss_cold) |  | met | S, T |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) | -33.45 (tt sample 7) |  | met | S, T |
 | dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | met | S, T |
 | dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | unmet (stretch) | S, T |
-| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  |  | met | S |
-| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) |  |  | met | S |
-| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) |  |  | met | S |
-| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) |  |  | met | S |
-| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) |  |  | met (stretch) | S |
-| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) |  |  | met | S |
-| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) |  |  | met | S |
-| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) |  |  | met | S |
-| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) |  |  | met | S |
-| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) |  |  | met | S |
-| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) |  |  | met | S |
-| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) |  |  | met | S |
-| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) |  |  | met | S |
-| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) |  |  | met | S |
-| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) |  |  | met | S |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) | 59.08, 58.92 (ss_cold) |  | met | S, T |
+| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) | 98.61, 98.61 (tt) |  | met | S, T |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) | 0.6365, 0.6365 (tt) |  | met | S, T |
+| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) | 18.42, 18.02 (ss_cold) |  | met | S, T |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) | 1.007, 1.007 (ss_cold) |  | met (stretch) | S, T |
+| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) | 12.1, 16.12 (ss_cold) |  | met | S, T |
+| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) | 0.001204, 0.02074 (ss_cold) |  | met | S, T |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) | 2.05, 2.104 (ff_hot) |  | met | S, T |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) | 2.157, 2.263 (ff_hot) |  | met | S, T |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) | 2.191, 2.316 (ff_hot) |  | met | S, T |
+| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) | 12.01, 12.01, 17.53 (ff_hot code=31) |  | met | S, T |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) | 14.37 (tt code=31 sample 8) |  | met | S, T |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) | 63.91, 65.63, 74.79 (ff_hot code=31) |  | met | S, T |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) | 73.42 (tt code=31 sample 5) |  | met | S, T |
+| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) | 85.31, 76.32, 76.05, 74.76 (ff_hot code=4) |  | met | S, T |
 
 The stretch row for 42 dB of dynamic range is unmet (39.1 dB at ff_hot). gm_q's output sink, its turnarounds and the diode loads lead the noise, and the rectifier holds its input, so all of their noise current reaches it. A stretch row gates nothing, and the row stays on the pending list with this figure.
 
@@ -154,7 +154,7 @@ The model bench (`python3 python/pawl/model_bench.py`, bench model of signoff/pa
 | bench/blocks/servo.sp | the servo's loop gain, the share of bp's current that reaches the rectifier, and their noise |
 | bench/blocks/rectifier_envelope.sp | the envelope against input peak and frequency, and the class-A limit |
 
-C1, C2, Cff and the wiring are read from the netlist that the channel runs, so the drawn core enters as its extraction. The bench prints f0_model_hz, q_model and f0_error_pct for the row model_f0, and fails when a deck fails or a figure is missing. f0_error_pct reads 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot in run S.
+C1, C2, Cff and the wiring are read from the netlist that the channel runs, so the drawn core enters as its extraction. The bench prints f0_model_hz, q_model and f0_error_pct for the row model_f0, and fails when a deck fails or a figure is missing. f0_error_pct reads 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot in run S, and at most 0.02% with every cell a schematic in run T.
 
 The model leaves out the compression of the fundamental, the rectifier's crossover and the followers' class-A limits, so its THD and full scale are optimistic and its envelope holds only below about 1.5 nA.
 
