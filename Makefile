@@ -49,7 +49,7 @@ sweep: layout
 
 # The datasheet's plots in doc/ from the sweep at tt, the envelope against input peak at codes 4
 # and 31, and the noise spectrum at code 4. Needs matplotlib; outside CI. After make check,
-# PARAMETERS=build/signoff/pawl_biquad/spec/model/tt/model.json saves the model bench's run.
+# PARAMETERS=build/signoff/pawl_biquad/spec/model/tt/model.json spares a second model bench run.
 ENVELOPE_PEAKS := 0.05n,0.1n,0.2n,0.3n,0.5n,0.7n,1n,1.5n,2n,3n
 PYTHON_EXE ?= python3
 datasheet: sweep

@@ -15,20 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from pawl import measure, model, post, raw  # noqa: E402
-from pawl.post import printed  # noqa: E402
+from pawl.post import printed, runs  # noqa: E402
 
 BUILD = ROOT / "build"
 DOC = ROOT / "doc"
 CODES = (1, 2, 4, 8, 16, 31)
 STYLE = {"figure.figsize": (5.2, 3.4), "figure.dpi": 110, "font.size": 8, "axes.grid": True, "grid.alpha": 0.3}
-
-
-def runs(folder, bench):
-    """Run folders of one bench in a signoff output folder."""
-    found = sorted(path.parent for path in (folder / "spec" / bench).glob("*/run.log"))
-    if not found:
-        raise measure.MeasureError(f"no {bench} runs under {folder}")
-    return found
 
 
 def read_csv(path):

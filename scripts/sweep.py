@@ -2,7 +2,6 @@
 """f0 and Q at all 31 codes on transistors, beside the model's prediction at the same corner."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,31 +9,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from pawl import measure, model  # noqa: E402
-from pawl.post import printed  # noqa: E402
+from pawl.post import printed, simulate  # noqa: E402
 
 CODES = range(1, 32)
 F0_TOLERANCE_PCT = 5
 Q_TOLERANCE_PCT = 10
 
 
-def simulate(corner, benches, out, cores, codes=None):
-    command = ["signoff", "sim", "signoff/pawl_biquad.toml", *benches, "--corner", corner, "--samples", "0",
-               "-j", str(cores), "--out", str(out)]
-    if codes:
-        command += ["--at", "code=" + ",".join(str(code) for code in codes)]
-    # signoff sim exits non-zero where a row is missed (the f0 row is for code 4 alone), so each
-    # run's own figures decide
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-
 def transistors(corner, out, cores):
     """{code: (f0, q)} from the channel's .ac at every code."""
-    done = simulate(corner, ["ac"], out, cores, CODES)
-    runs = sorted(path.parent for path in (out / "spec" / "ac").glob("*/run.log"))
-    if len(runs) != len(CODES):
-        raise measure.MeasureError(f"{len(runs)} ac runs for {len(CODES)} codes\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    codes = ",".join(str(code) for code in CODES)
     found = {}
-    for run in runs:
+    for run in simulate("ac", corner, out, cores, len(CODES), [("code", codes)]):
         code = round(printed(run, "code"))
         found[code] = (printed(run, "f0_hz", "post.log"), printed(run, "q", "post.log"))
     if sorted(found) != list(CODES):
@@ -44,10 +30,9 @@ def transistors(corner, out, cores):
 
 def model_bench(corner, out, cores):
     """Parameter file that the model bench wrote from the block decks at the corner."""
-    done = simulate(corner, ["model"], out, cores)
-    path = out / "spec" / "model" / corner / "model.json"
+    path = simulate("model", corner, out, cores)[0] / "model.json"
     if not path.is_file():
-        raise measure.MeasureError(f"the model bench wrote no {path}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        raise measure.MeasureError(f"the model bench wrote no {path}, see {path.parent / 'command.log'}")
     return path
 
 

@@ -131,3 +131,24 @@ def test_missing_printed_frequency_fails(full, tmp_path):
     code, figures, message = post("thd", tmp_path)
     assert code != 0 and figures == {}
     assert "tran_f0_hz" in message
+
+
+def test_run_folders_of_a_bench_are_sorted(tmp_path):
+    from pawl.post import runs
+
+    for name in ("tt_code_31.0", "tt_code_4.0", "ff_hot"):
+        (tmp_path / "spec" / "ac" / name).mkdir(parents=True)
+    (tmp_path / "spec" / "ac" / "values.txt").write_text("")
+    found = [path.name for path in runs(tmp_path, "ac")]
+    assert found == ["ff_hot", "tt_code_31.0", "tt_code_4.0"]
+
+
+def test_no_run_folders_fails(tmp_path):
+    from pawl.measure import MeasureError
+    from pawl.post import runs
+
+    with pytest.raises(MeasureError, match="no ac runs"):
+        runs(tmp_path, "ac")
+    (tmp_path / "spec" / "ac").mkdir(parents=True)
+    with pytest.raises(MeasureError, match="no ac runs"):
+        runs(tmp_path, "ac")

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,38 @@ from pawl import measure, raw  # noqa: E402
 PERIODS = 4
 OFFSET_PERIODS = 2
 FULL_SCALE = 1e-9
+
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+# RUNS OF SIGNOFF SIM
+def runs(out, bench):
+    """Run folders that signoff sim left under out for one bench, one for each corner and point."""
+    folder = out / "spec" / bench
+    found = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not found:
+        raise measure.MeasureError(f"no {bench} runs under {out}")
+    return found
+
+
+def simulate(bench, corner, out, cores, points=1, at=(), config="signoff/pawl_biquad.toml"):
+    """Run one bench of a configuration at one corner and return its run folders.
+
+    signoff sim exits non-zero where a row is missed, which a sweep past the row's own point
+    expects, so the count of run folders and each run's own figures decide.
+    """
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", str(cores),
+               "--out", str(out)]
+    for name, values in at:
+        command += ["--at", f"{name}={values}"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder = out / "spec" / bench
+    found = runs(out, bench) if folder.is_dir() else []
+    if len(found) != points:
+        raise measure.MeasureError(f"{bench} at {corner}: {len(found)} runs for {points} points\n"
+                                   f"{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return found
 
 
 def printed(folder, name, log="run.log"):
