@@ -30,8 +30,8 @@ planned for a later step says so.
      - blocks thd_mismatch and code 1
      - σ(Vos) ≤ 1.5 mV for each transconductor and σ(ΔI) ≤ 2% for each class-A source and sink.
        Degenerated pairs are the fallback.
-     - thd and thd_mismatch rows (met). The code-1 channel over 20 seeds is planned for the
-       corners step (pending).
+     - thd and thd_mismatch rows (met). The channel at code 1 over the 20 seeds runs in
+       `make code1`, outside CI, with every row met (doc/crossings.rst).
    * - R3
      - f0 at ff_hot. f0 ∝ 1/(nC), and the low MIM corner alone lifts f0 by 13.7%.
      - blocks f0

@@ -124,7 +124,7 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 ## Use
 
 - `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
-- `make check` runs the tests of the measurement code and the model, `signoff run` on every configuration in signoff/, prints signoff/pending, and then runs the sweep at tt. It fails on SIGNOFF FAIL or ERROR, or when the sweep cannot run. CI calls it. On 8 cores .ci/run took 659 s on a clean clone on 2026-12-25, SIGNOFF PASS on both configurations.
+- `make check` runs the tests of the measurement code and the model, `signoff run` on every configuration in signoff/, prints signoff/pending, and then runs the sweep at tt. It fails on SIGNOFF FAIL or ERROR, or when the sweep cannot run. CI calls it. On 8 cores .ci/run took 574 s on a clean clone on 2026-12-25, SIGNOFF PASS on both configurations.
 - `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ`, `make check` and the runs below build it first.
 - `make crossings` and `make code1` run the benches at the crossings of the ranges and the channel at code 1 over the seeds (doc/crossings.rst), outside CI.
 - `make sweep` runs the channel's .ac at all 31 codes on the extracted core beside the model at the same corner and writes doc/sweep_tt.csv. `make sweep CORNER=ss_cold` and `CORNER=ff_hot` write the other corners' tables, outside CI. A code where the two differ by more than 5% in f0 or 10% in Q is printed, and the datasheet gives its cause.
