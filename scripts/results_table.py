@@ -54,13 +54,18 @@ def margin(row, value):
     return min(bounds + ([row["max"] - value] if "max" in row else []))
 
 
+def least_margin(row, found):
+    """(where, value) with the least margin to the row's limits."""
+    return min(found, key=lambda item: margin(row, item[1]))
+
+
 def summary(row, found):
     """The figures at tt (one for each swept code), and the worst with its place."""
     if not found:
         return "", ""
     at_tt = [(where, value) for where, value in found if where.split()[0] == "tt" and "sample" not in where]
     typ = ", ".join(f"{value:.4g}" for _, value in at_tt)
-    where, value = min(found, key=lambda item: margin(row, item[1]))
+    where, value = least_margin(row, found)
     return typ, f"{value:.4g} ({where})"
 
 
@@ -103,8 +108,7 @@ def main(values_path, schematic_path=None, runs=None):
         if not found:
             print(f"| {row['name']} | {limit_text(row)} | {source} | | | {beside} | {model} | pending, not measured |{run}")
             continue
-        worst_value = min((value for _, value in found), key=lambda value: margin(row, value))
-        if margin(row, worst_value) >= 0:
+        if margin(row, least_margin(row, found)[1]) >= 0:
             status = "met (stretch)" if row.get("stretch") else "met"
         else:
             status = "unmet (stretch)" if row.get("stretch") else "pending" if f":spec:{row['name']} " in pending else "unmet"
