@@ -71,7 +71,7 @@ block: layout
 CROSSINGS := ss_1v62_70c,ss_1v98_0c,ff_1v62_0c,ff_1v62_70c,sf,fs,ss_cap_low,ff_cap_high
 crossings: layout
 	@mkdir -p build
-	signoff sim bench/crossings.toml cf ota core bias_dac rectifier loop ac startup offset servo_loop --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
+	signoff sim bench/crossings.toml cf ota core bias_dac rectifier loop ac startup offset servo_loop rectifier_loop channel thd --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
 	status=$$?; cat build/crossings.log; exit $$status
 
 # The channel at code 1 over the mismatch seeds
@@ -80,7 +80,7 @@ code1: layout
 	signoff sim bench/crossings.toml code1 code1_offset --corner tt --out build/code1 > build/code1.log; \
 	status=$$?; cat build/code1.log; exit $$status
 
-# Input peak for -30 dB THD at codes 1, 4, 16 and 31, kept in doc/fullscale_tt.csv
+# Input peak for -30 dB THD at codes 1, 2, 4, 8, 16, 24 and 31, kept in doc/fullscale_tt.csv
 fullscale: layout
 	$(PYTHON) scripts/fullscale.py > build/fullscale_tt.csv
 	cp build/fullscale_tt.csv doc/fullscale_tt.csv

@@ -46,4 +46,4 @@ xmirror env_load env_load vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.5
 vbp_sense bp bp_rect 0
 vservo_sense servo bp 0
 vss_tie vss 0 0
-xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo vdd vss pawl_channel
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo rect_loop rect_loop vdd vss pawl_channel

@@ -34,7 +34,7 @@ bref iref vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref,vss),0)/0.05))}
 csource in vss 1p
 rsource in vcm 100meg
 xmirror env env vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp servo vdd vss pawl_channel
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp servo rect_loop rect_loop vdd vss pawl_channel
 .ends channel_copy
 
 * DOUBLE INJECTION

@@ -11,12 +11,13 @@
 .include servo.spice
 
 * The band-pass net is split into bp and bp_rect so that a testbench can read the current
-* into the rectifier through an ammeter, and the servo's output has a pin of its own so that a
-* testbench can break the servo loop. pawl_biquad joins all three.
-.subckt pawl_channel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo vdd vss
+* into the rectifier through an ammeter, the servo's output has a pin of its own so that a
+* testbench can break the servo loop, and so has each side of the rectifier's follower loop.
+* pawl_biquad joins them.
+.subckt pawl_channel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp_rect servo rect_a rect_g vdd vss
 xcore in bp lp bpq ibias vref vdd vss biquad_core
 xdac iref code0 code1 code2 code3 code4 ibias vcm vref lp bpq irect vdd vss bias_dac
-xrect bp_rect env sense_pos sense_neg irect vdd vss rectifier
+xrect bp_rect env sense_pos sense_neg rect_a rect_g irect ibias vdd vss rectifier
 xservo sense_pos sense_neg servo ibias irect vref vdd vss servo
 
 * SPARE OUTPUT TIES
@@ -40,5 +41,5 @@ cwire_bpq bpq vss 10f
 .ends
 
 .subckt pawl_biquad in vcm env iref code0 code1 code2 code3 code4 lp bpq vdd vss
-xchannel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp bp vdd vss pawl_channel
+xchannel in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp bp rect_loop rect_loop vdd vss pawl_channel
 .ends

@@ -1,4 +1,4 @@
-.subckt rectifier in env sense_pos sense_neg ibias vdd vss
+.subckt rectifier in env sense_pos sense_neg a g ibias ibn vdd vss
 
 * BIAS REFERENCES
 * Every class-A, aux and divider current is a copy of this one unit geometry, because the
@@ -14,30 +14,91 @@ xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.
 * Series stacks of these units do not divide by exactly two (13% off at tt and worse at the corners),
 * so the class-A chain uses parallel units only.
 
+* CODE-SCALED EXCESS
+* Above code 5 the class-A legs and the aux amp also carry the excess of code x Iu/5 over the fixed
+* unit Iu, so the sink keeps about three times the band-pass full scale at every code. ibn is the
+* core's vbn line, where one 12/15 unit carries code x Iu. A series stack of units carries about
+* 20% more than its ratio, so six units give about code x Iu/5 and the knee lies near code 5, above
+* the code-4 operating point at every corner.
+xcode_stack1 excess_p ibn code_stack1 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six vbn units in series
+xcode_stack2 code_stack1 ibn code_stack2 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcode_stack3 code_stack2 ibn code_stack3 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcode_stack4 code_stack3 ibn code_stack4 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcode_stack5 code_stack4 ibn code_stack5 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcode_stack6 code_stack5 ibn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xknee_feed knee_feed_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the fixed unit Iu against the code part
+xknee_feed_cascode excess_p bias_p knee_feed_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the source cascodes
+* The pfet groups share one cascode four times the group. A short pfet has a lower threshold than
+* the 15 um units, so this keeps every main device near 160 mV at each corner with a small drain.
+xexcess_p1 excess_p_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units take the excess
+xexcess_p2 excess_p_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_p3 excess_p_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_p4 excess_p_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_p_cascode excess_p excess_p excess_p_inner vdd sky130_fd_pr__pfet_01v8 w=4.27 l=0.5 ad=1.238 as=1.238 pd=9.12 ps=9.12 $ 4x the group
+xexcess_leg1 excess_leg_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units into the nfet side
+xexcess_leg2 excess_leg_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_leg3 excess_leg_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_leg4 excess_leg_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xexcess_leg_cascode excess_n excess_p excess_leg_inner vdd sky130_fd_pr__pfet_01v8 w=4.27 l=0.5 ad=1.238 as=1.238 pd=9.12 ps=9.12 $ 4x the group
+* The nfet side is not cascoded. A short nfet has a higher threshold than the long units, so a
+* cascode would need sixty times the group to keep its main devices saturated, and its drain on in
+* would cost more than the copies' own. The diode and its copies see 0.3 to 0.5 V, where a long
+* unit moves by well under 1%.
+xexcess_n1 excess_n excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four half units, the nfet diode of the excess
+xexcess_n2 excess_n excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xexcess_n3 excess_n excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xexcess_n4 excess_n excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * INPUT FOLLOWER
 * in is held by the regulated loop, so the dead-zone jump of the class-AB stage lands on fol.
-xfollow fol gate in vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, gm near 95 nS at 3.4 nA
-* A narrow, long composite device lifts in towards 0.5 V, above the sources of the driver's cascode.
-* W = 0.42 has no valid model at ss (negative pclm), so W = 1 is used.
-xaux1 gate in aux1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aux amp, four in series
-xaux2 aux1 in aux2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xaux3 aux2 in aux3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-xaux4 aux3 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+* The loop is closed outside the cell (a to g), so that a testbench can break it.
+xfollow fol g in vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ common gate, gm near 95 nS at 3.4 nA
+* The aux input device sets the level of in. Its gate is most of the capacitance on in, which
+* sets the loop's second pole, so it is narrow and short rather than long.
+xaux1 a in aux1 vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aux amp, two in series
+xaux2 aux1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 xaux_load1 aux_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, about ibias/2
-xaux_load2 gate bias_p aux_inner vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
-xcomp gate vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, dominant pole of the loop
+xaux_load2 a bias_p aux_inner vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
+xaux_excess1 a excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, half the excess
+xaux_excess2 a excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcomp a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, dominant pole of the loop
 xsink1 xsink1_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3.4 nA against 2 nA peaks
 xsink1_cascode in ibias xsink1_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
 xsink2 xsink2_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xsink2_cascode in ibias xsink2_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
 xsink3 xsink3_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xsink3_cascode in ibias xsink3_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
+xsink_excess1 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twelve half units, three times the excess
+xsink_excess2 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess3 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess4 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess5 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess6 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess7 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess8 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess9 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess10 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess11 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_excess12 in excess_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource1 xsource1_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units matching the sink
 xsource1_cascode fol bias_p xsource1_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 xsource2 xsource2_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xsource2_cascode fol bias_p xsource2_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
 xsource3 xsource3_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit
 xsource3_cascode fol bias_p xsource3_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8x the main device
+xsource_excess1 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twelve units matching the excess sink
+xsource_excess2 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess3 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess4 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess5 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess6 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess7 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess8 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess9 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess10 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess11 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess12 source_excess_inner excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsource_excess_cascode fol excess_p source_excess_inner vdd sky130_fd_pr__pfet_01v8 w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 4x the group
 
 * BIAS DIVIDER
 * Ratios use repeated unit devices because narrow and short devices carry a different
@@ -128,7 +189,10 @@ xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5
 * WIRE LOADS
 cwire_in in vss 5f $ estimated wire
 cwire_fol fol vss 3f $ estimated wire
-cwire_gate gate vss 3f $ estimated wire
+cwire_a a vss 3f $ estimated wire
+cwire_g g vss 2f $ estimated wire
+cwire_excess_n excess_n vss 3f $ estimated wire
+cwire_excess_p excess_p vss 3f $ estimated wire
 cwire_bias_p bias_p vss 3f $ estimated wire
 cwire_env env vss 5f $ estimated wire
 cwire_neg neg vss 3f $ estimated wire

@@ -1,13 +1,17 @@
 * rectifier block bench
 .include $ROOT/spice/rectifier.spice
+.include $ROOT/bench/reference.spice
 
-.param amp=1n freq=1k
+.param amp=1n freq=1k code=4
 .csparam amp={amp}
 .csparam freq={freq}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-bbias vdd ibias i=1.125n*(temper+273.15)/300.15
+bbias vdd ibias i={iref0/4*(temper+273.15)/300.15}
+* ibn is the core's vbn line at the deck's code, one 12/15 unit carrying code x Iu
+bibn vdd ibn i={code*iref0/4*(temper+273.15)/300.15}
+xibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * INPUT
 * vmid is moved to the quiescent level of in before the transients. The 10 GOhm then carries no
@@ -27,7 +31,7 @@ vin source in 0
 * The servo's split nodes, held at their levels in the channel
 vsense_pos sense_pos 0 0.44
 vsense_neg sense_neg 0 1.3
-xrectifier in env sense_pos sense_neg ibias vdd 0 rectifier
+xrectifier in env sense_pos sense_neg gate gate ibias ibn vdd 0 rectifier
 
 * LOAD
 venv env load 0

@@ -2,13 +2,16 @@
 .include $ROOT/spice/rectifier.spice
 .include $ROOT/bench/reference.spice
 
-.param bp_level=0.48
+.param bp_level=0.40 code=4
 .option gmin=1e-15
 
 * SUPPLY AND BIAS
 * ibias is the DAC's fixed leg, one unit of the bench reference.
 vsupply vdd 0 {vdd}
 bbias vdd ibias i={iref0/4*(temper+273.15)/300.15}
+* ibn is the core's vbn line at the deck's code, one 12/15 unit carrying code x Iu
+bibn vdd ibn i={code*iref0/4*(temper+273.15)/300.15}
+xibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * INPUT
 * The source is the band-pass output of the filter (10 GOhm and 40 fF). Its tone is a unit sine
@@ -35,7 +38,7 @@ rnull null 0 1e15
 gnull mid source null 0 0.1
 
 * DEVICE UNDER TEST
-xrectifier in env sense_pos sense_neg ibias vdd 0 rectifier
+xrectifier in env sense_pos sense_neg gate gate ibias ibn vdd 0 rectifier
 venv env load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -47,7 +50,9 @@ save i(vin) i(venv) v(in)
 * The class-A limit is the sink current at in, which a positive input peak cannot exceed.
 op
 let null_pa = i(vin)*1e12
-let class_a_na = (@m.xrectifier.xsink1.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink2.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink3.msky130_fd_pr__nfet_01v8[id])*1e9
+let class_a = @m.xrectifier.xsink1.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink2.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink3.msky130_fd_pr__nfet_01v8[id]
+let excess = 12*@m.xrectifier.xsink_excess1.msky130_fd_pr__nfet_01v8[id]
+let class_a_na = (class_a + excess)*1e9
 let vin_v = v(in)
 echo "null_pa = $&null_pa"
 echo "class_a_na = $&class_a_na"

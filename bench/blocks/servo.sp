@@ -4,7 +4,7 @@
 .include $ROOT/bench/reference.spice
 
 .param code=4
-.param vref_level=0.65 bp_level=0.48
+.param vref_level=0.65 bp_level=0.40
 * bp's capacitance on the source side of the channel's ammeter (wiring and gm_q's copy output) and
 * the wiring of the servo's output. The model bench sets them from the netlists and the ota bench.
 .param c_bp=40f c_servo=10f
@@ -29,7 +29,7 @@ cbp bp 0 {c_bp}
 vamm bp bprect 0
 cwire_bprect bprect 0 5f
 hamm namm 0 vamm 1
-xrect bprect env sense_pos sense_neg irect vdd 0 rectifier
+xrect bprect env sense_pos sense_neg rect_loop rect_loop irect ibias vdd 0 rectifier
 xservo sense_pos sense_neg out ibias irect vref vdd 0 servo
 cwire_sense_pos sense_pos 0 5f
 cwire_sense_neg sense_neg 0 5f
