@@ -166,3 +166,36 @@ Channel with the servo
   node had settled, but the servo current and the supply current alternated between two values on
   successive time points (+0.7 and -9.3 pA), the ringing of the trapezoidal rule. The startup
   bench integrates with Gear's method (17.0 ms at ss_cold, as before).
+
+Whole code range
+----------------
+
+- At code 31 a 7.75 nA peak at f0 read -19.7 dB THD at tt. The rectifier's input follower ran on
+  the fixed irect leg at every code, so its three-unit class-A sink (3.3 nA) ran out on every
+  positive half-wave. Above code 5 the class-A legs and the aux amp now also carry the excess of
+  a code-scaled current over the fixed unit, three times the excess in the sink and the source
+  (-34.1 dB at tt).
+- The first cut of that excess mirrored the whole vbn unit (code × Iu) into a four-unit pfet diode
+  to take a quarter of it, which cost 4.4 nA at code 4 and 34 nA at code 31. Six vbn units in
+  series now feed the excess node directly, against one pfet unit of the fixed leg.
+- In the same cut every nfet group of the excess stood under one shared cascode eight times the
+  group (L = 0.5 um). A short nfet has a higher threshold than the 15 um units, so the main
+  devices sat at 21 mV, in the triode region, where the leg into the pfet side and the diode
+  differed by 7% through the cascodes' drain voltages. The servo held -1.09 nA at code 31 to
+  cancel it. A short pfet has the opposite shift, so the pfet groups keep a small shared cascode
+  (160 mV on their main devices), and the nfet side is not cascoded. The residual is 0.33 nA at
+  code 31 at tt, about a tenth of the servo's range.
+- At the crossings with the MIM low, 0 C and 1.62 V (ss and ff), a 1 nA tone gave an envelope of
+  0.80 and 0.84 nA and a rectifier ratio of 1.23 and 1.30. The rectifier's input follower
+  oscillated near 20 kHz (bp, fol and the loop node a carried it, the core's nodes did not). Its
+  loop bench in the channel read 21.9 degrees of phase margin at tt and 18.7 degrees at
+  ff_1v62_0c, with unity gain at 18.6 and 19.4 kHz. bp carried 267 fF, of which about 175 fF was
+  the gate of the aux amp's 80 µm² input device, and that set the loop's second pole. The old
+  block bench drove the follower through 40 fF and showed 5% overshoot. The aux input is now two
+  W = 1, L = 5 µm devices in series (10 µm²), bp carries 185 fF at code 4, and the margin is 64 to
+  68 degrees at every corner and crossing and at codes 1, 4 and 31.
+- The first loop bench of the rectifier held two copies of the channel for the double injection.
+  At ff_1v62_0c their joint operating point failed every stepping method and fell back on a
+  transient from 0 V, which left bp at 0.13 V with the follower off, and the .ac still printed a
+  margin. The bench now holds one channel and runs two .ac analyses on its operating point, one
+  for each injection, and it fails when bp or the follower's gate is off its working level.
