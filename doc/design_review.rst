@@ -148,9 +148,10 @@ corners for the review. The findings and what was done with each:
        fall to a few fA, below the junction leakage of int at 70 C (about 0.2 pA). int goes to a
        clamp and the servo drives about 0.4 nA into bp of an idle channel (hand estimate).
      - minor
-     - None. Code 0 has no row. The README states that an idle channel at code 0 can show an
-       envelope of this size.
-     - not simulated
+     - A decode of code 0 in the DAC parks the channel. The ties and irect are opened, int is
+       held at vref by a switch, and env is pulled to vss. The servo's design note (Code 0)
+       describes it.
+     - own rows idle_code0, supply_code0 and wake at every corner
    * - S3
      - Start-up, tt. From 5.0 to 6.5 ms int saws between 0.533 and 0.603 V every 0.9 ms, because
        the clamp trips 35 mV outside the window and releases 35 mV inside it (two integrators in

@@ -166,3 +166,39 @@ Channel with the servo
   node had settled, but the servo current and the supply current alternated between two values on
   successive time points (+0.7 and -9.3 pA), the ringing of the trapezoidal rule. The startup
   bench integrates with Gear's method (17.0 ms at ss_cold, as before).
+
+Off state at code 0
+-------------------
+
+Figures come from the wake bench (code 4, then 0, then 4 again in one transient) and from
+operating points at code 0, on the extracted core at the corner named.
+
+- With the ties and irect opened at code 0, the envelope still read 14 pA at ff_hot. Of that,
+  8.2 pA was gate-induced drain leakage of the two negative-half output cascodes, whose gate
+  neg floats to vdd when the mirror carries nothing, 3.3 pA the junctions of the three output
+  cascodes on env, and the rest the positive half's leakage copied by the turn mirror. None of
+  it depends on the bias, so env is now pulled to vss at park by a stack of two nfets in the
+  channel, and the parked envelope reads in the aA range. With L = 1 um the stack took 0.67 pA
+  from env at ff_hot while running, because env sits below 0.2 V, where stacking gains little.
+  At L = 8 um it takes 0.2 pA (idle envelope 16.0 against 16.2 pA at ff_hot, code 4).
+- Pulling ibias to vss at park as well left the core's cascoded vbp and vbpc lines floating.
+  vbp sank slowly, and the pair tails carried up to 0.16 nA each for about 100 ms at tt, so the
+  supply settled later and higher. ibias is left to the leakage of the off bits, which keeps
+  the lines at their pA diode voltages.
+- The warm park read 3.17 nA at ff_hot after 30 ms, against 3 nA. The vref diodes, the vref
+  follower's sink and the vcas chain alone took 2.5 nA (1.33, 0.79 and 0.37 nA), because the
+  two series stacks carry about 20% more than their ratios. At park the vref diodes are now
+  fed by one W = 2, L = 20 um pfet instead of their unit, and all three run at about a
+  quarter (1.07 nA in all at ff_hot). vref falls by about nU_T ln 4, which offsets its rise
+  when the core's 2 I_B sink stops, so int is held within 9 mV of its running level.
+- A switch on the drain side of the vref unit, with its gate on the vcas line, held the DAC
+  off after the supply ramp. The vref diodes and vcas start up through that unit, and vcas
+  floats near vdd until they do. The switch now sits between vdd and the unit's source with
+  its gate on park.
+- The first park feed was a chain of eight units on iref. It added 10 pF to iref, and the
+  DAC started 0.4 ms later after the supply ramp (start-up 14.1 ms at tt, 17.6 ms at
+  ss_cold). The single long device adds about 0.3 pF, and start-up reads 13.7 and 17.1 ms.
+- After a 30 ms park the wake read 7.0 ms at ff_hot, and 9.05 ms after 300 ms, because z1 and
+  z2 of the parked core drift on pA currents for hundreds of ms. The bench parks for 300 ms.
+  A 100 us step, which would have halved its time, read 8.9 ms at tt against 7.6 ms with
+  20 us, because it misses the swing of bp that the servo integrates just after the wake.

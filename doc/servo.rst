@@ -36,6 +36,9 @@ ripple and noise.
    * - vref
      - servo
      - reference of the output pair and of the clamp replicas
+   * - park
+     - bias_dac, servo
+     - high at code 0, holds int at vref
 
 Design
 ------
@@ -237,6 +240,23 @@ After that the servo settles linearly together with the core's loop. The startup
 the servo by its own output current with a 5 pA tolerance. The servo is the last to settle at
 every corner.
 
+Code 0
+------
+
+At code 0 the DAC raises park. It opens the spare-output ties and irect and pulls irect to vss,
+so every current of the servo stops, and an nfet switch holds int at vref. vref stays up on about
+a quarter of its running current, which keeps it within 9 mV of its running level at code 4, so
+a wake starts with int near the null and settles as a small signal. While running, the switch's
+gate sits at vss, 0.6 V below int, and only its drain junction leaks onto int: 1.3 fA at tt and
+72 fA at ff_hot. At ff_hot the servo's output at the null moves from -1.1 to -1.9 pA with it
+(offset bench, code 4).
+
+The wake bench parks the channel for 300 ms and returns it to code 4. The servo is again the
+last to settle, 7.6 ms after the wake at tt, 8.6 ms at ss_cold and 9.1 ms at ff_hot (signoff sim,
+extracted core). The parked core's z1 and z2 drift on pA currents for hundreds of ms, by 0.1 mV/ms
+at tt and up to 0.6 mV/ms at ff_hot at the end of the park. After a 1 s park the wake at ff_hot
+read 8.9 ms with a 100 us step.
+
 Response near f0
 ----------------
 
@@ -251,5 +271,6 @@ Not covered
 
 - A code change while running leaves int where it was while vref moves with code, so the servo
   needs 4 to 12 ms to return to its null (review finding S1, not simulated).
-- At code 0 the gain current is a few fA and int drifts to a clamp at 70 C, so an idle channel can
-  show about 0.4 nA of envelope (review finding S2, not simulated).
+- The wake is run from code 0 to code 4 only. The parked vref (0.670 V at tt) lies 25 mV below
+  its running level at code 1 and 66 mV above it at code 31 (running levels from review finding
+  S1), so a wake to those codes starts further from the null. It is not simulated.

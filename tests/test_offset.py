@@ -179,3 +179,61 @@ def test_envelope_without_its_run_fails(tmp_path):
     code, figures, message = post("envelope", folder)
     assert code != 0 and figures == {}
     assert "no such raw file" in message
+
+
+# WAKE
+def wake_case(folder, node_tau, servo_tau, wake_s=30e-3):
+    """Parked values until wake_s, then the same exponential settling as in startup_case."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(f"idle_code0_pa = 0.5\nwake_s = {wake_s}\n")
+    time = np.linspace(0, wake_s + 25e-3, 55001)
+    after = np.maximum(time - wake_s, 0)
+    parked = time < wake_s
+    node = np.where(parked, 0.2, 0.6 - 0.4 * np.exp(-after / node_tau))
+    write_raw(folder / "tran.raw", {
+        "time": time,
+        "i(vdd_sense)": np.where(parked, -5e-9, -100e-9),
+        "i(vservo_sense)": np.where(parked, 0.0, -3e-12 + 500e-12 * np.exp(-after / servo_tau)),
+        "v(z1)": node, "v(z2)": node, "v(f2)": node, "v(bp)": node,
+    })
+    return folder
+
+
+@pytest.mark.parametrize("node_tau, servo_tau", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_wake_counts_from_the_wake_edge(tmp_path, node_tau, servo_tau):
+    code, figures, _ = post("wake", wake_case(tmp_path, node_tau, servo_tau))
+    node_ms = node_tau * math.log(0.4 / 2e-3) * 1e3
+    servo_ms = servo_tau * math.log(500 / 5) * 1e3
+    assert code == 0
+    assert figures["wake_z1_ms"] == pytest.approx(node_ms, rel=2e-3)
+    assert figures["wake_servo_ms"] == pytest.approx(servo_ms, rel=2e-3)
+    assert figures["wake_ms"] == pytest.approx(max(node_ms, servo_ms), rel=2e-3)
+    assert figures["wake_idd_ms"] == pytest.approx(0, abs=2e-3)
+
+
+def test_doubled_time_constants_double_the_wake(tmp_path):
+    _, single, _ = post("wake", wake_case(tmp_path / "single", 0.5e-3, 1e-3))
+    _, double, _ = post("wake", wake_case(tmp_path / "double", 1e-3, 2e-3))
+    assert double["wake_ms"] / single["wake_ms"] == pytest.approx(2, rel=3e-3)
+
+
+def test_wake_without_its_edge_fails(tmp_path):
+    folder = wake_case(tmp_path, 1e-3, 2e-3)
+    (folder / "run.log").write_text("idle_code0_pa = 0.5\n")
+    code, figures, message = post("wake", folder)
+    assert code != 0 and figures == {}
+    assert "wake_s" in message
+
+
+def test_wake_edge_after_the_run_fails(tmp_path):
+    folder = wake_case(tmp_path, 1e-3, 2e-3)
+    (folder / "run.log").write_text("wake_s = 0.1\n")
+    code, figures, message = post("wake", folder)
+    assert code != 0 and figures == {}
+    assert "outside the run" in message
+
+
+def test_wake_that_never_settles_fails(tmp_path):
+    code, figures, message = post("wake", wake_case(tmp_path, 1e-3, 20e-3))
+    assert code != 0 and figures == {}
+    assert "not settled" in message

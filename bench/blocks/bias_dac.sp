@@ -26,7 +26,7 @@ rcode2 drive2 code2 10k
 rcode3 drive3 code3 10k
 rcode4 drive4 code4 10k
 
-xdut iref code0 code1 code2 code3 code4 ibias vcm vref itie itie_bpq irect vdd vss bias_dac
+xdut iref code0 code1 code2 code3 code4 ibias vcm vref itie itie_bpq irect park vdd vss bias_dac
 
 * LOADS
 vibias ibias ibiasload 0

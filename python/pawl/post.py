@@ -207,21 +207,41 @@ def envelope(folder):
 
 # Tolerances of settling: 2 mV on a state node, 5% of the final supply current, and 5 pA on
 # the current that the servo's capacitor sets.
-def startup(folder):
-    data, path = transient(folder, "tran.raw")
+def settling(data, path, start=None):
+    """Settling time of each judged node, in seconds from start or from 0, and the last of them."""
     time = vector(data, "time", path)
+    if start is None:
+        start = 0.0
+    elif not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"{path}: start {start:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    after = time >= start
+    time = time[after]
     settled = {}
     for name in ("z1", "z2", "f2", "bp"):
-        settled[name] = measure.settling_time(time, vector(data, f"v({name})", path), 2e-3)
-    settled["servo"] = measure.settling_time(time, vector(data, "i(vservo_sense)", path), 5e-12)
-    supply = -vector(data, "i(vdd_sense)", path)
+        settled[name] = measure.settling_time(time, vector(data, f"v({name})", path)[after], 2e-3)
+    settled["servo"] = measure.settling_time(time, vector(data, "i(vservo_sense)", path)[after], 5e-12)
+    supply = -vector(data, "i(vdd_sense)", path)[after]
     settled["idd"] = measure.settling_time(time, supply, 0.05 * abs(supply[-1]))
+    settled = {name: value - start for name, value in settled.items()}
     _, last = measure.worst(settled, "max")
+    return last, settled
+
+
+def startup(folder):
+    data, path = transient(folder, "tran.raw")
+    last, settled = settling(data, path)
     return {"settle_ms": last * 1e3} | {f"settle_{name}_ms": value * 1e3 for name, value in settled.items()}
 
 
+def wake(folder):
+    """Settling after the code returns from 0, judged as at start-up from the wake edge."""
+    data, path = transient(folder, "tran.raw")
+    last, settled = settling(data, path, printed(folder, "wake_s"))
+    return {"wake_ms": last * 1e3} | {f"wake_{name}_ms": value * 1e3 for name, value in settled.items()}
+
+
 KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup,
-         "offset": offset, "envelope": envelope}
+         "wake": wake, "offset": offset, "envelope": envelope}
 
 
 def main(argv):

@@ -70,7 +70,7 @@ Full scale scales with the tails up to code 16. Above that the rectifier's input
 ### Limits of use
 
 - The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (review finding S1, a hand figure).
-- At code 0 the channel is off, but the servo's integrator can drift to a clamp at 70 C and show about 0.4 nA of envelope (review finding S2, a hand figure).
+- At code 0 the channel parks. env is pulled to vss, the servo's integrator is held at vref, and the channel draws 0.55 nA at tt, 0.47 nA at ss_cold and 1.07 nA at ff_hot without the reference. After the code returns to 4 it settles in 7.6, 8.6 and 9.1 ms (wake bench after a 300 ms park, from `signoff sim`, not yet from a sign-off run). The servo's design note (Code 0) gives the details.
 
 ## Layout
 
@@ -104,10 +104,10 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 | gm_q | spice/gm_q.spice | the grounded conductance G1 with its cascoded copy output bp |
 | core_lines | spice/core_lines.spice | the core's bias-line references (vbn, vbp, vbpc, vbnc) and the vref load, shared with the loop bench |
 | biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor, drawn in layout/biquad_core.tcl |
-| bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
+| bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm, fixed legs and the code-0 decode that parks them (typed out by scripts/gen_bias_dac.py) |
 | rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier with sense units for the servo |
-| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair and clamps (typed out by scripts/gen_servo.py) |
-| pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
+| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair, clamps and the park switch on the integrator (typed out by scripts/gen_servo.py) |
+| pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq and the clamp that pulls env to vss at code 0 |
 
 | pin | direction | function |
 | --- | --- | --- |

@@ -29,7 +29,7 @@ With C1 = C2 = 10 pF and gm1 = gm2 = gm this is f0 = gm / 2πC and Q = gm / G1. 
 | supply | 1.62 to 1.98 V, 1.8 V typical |
 | temperature | 0 to 70 C |
 | reference | Iref0 · (T + 273.15) / 300.15 out of iref, Iref0 = 4.42 nA |
-| code | 1 to 31, static; 0 turns the channel off |
+| code | 1 to 31, static; 0 parks the channel |
 | signal source | sine current with 1 pF to vss and 100 MΩ from in to vcm |
 | envelope load | diode-connected nfet_01v8, W = 2 µm, L = 2 µm |
 | corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance), ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance) |
@@ -163,5 +163,5 @@ The planted fault tests/faults/gm_q_tail_from_ota_units.patch gives gm_q's tail 
 ## Limits of use
 
 - The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (a hand figure).
-- At code 0 the channel is off, but the servo's integrator can drift to a clamp at 70 C and show about 0.4 nA of envelope (a hand figure).
+- At code 0 the channel parks with env pulled to vss and draws at most 1.07 nA without the reference (ff_hot). It settles within 9.1 ms after the code returns to 4 (README, Limits of use).
 - Above code 16 the input full scale falls, to 0.10 nA at code 31.
