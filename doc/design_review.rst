@@ -183,3 +183,138 @@ at codes 4 and 31, a residual near 1 pA, the sense pole at about 3.6 times the s
 ff_hot, f_s above f0/10 at ss_cold, start-up near 16 ms at ss_cold, the noise budget, and the
 supply. Not checked by the reviewer: the clamp loop's small-signal behaviour, the rectifier's input
 follower with the servo's capacitance on bp, and any seeded or corner run.
+
+Review of the landing and of the plan beyond the specification
+---------------------------------------------------------------
+
+After the servo, the drawn core and the model landed, the netlists, benches, layout script,
+extraction and model were read as at a design review, with a few short runs to confirm each case,
+and the plan for the whole code range, the off state, overload, more drawn blocks and the bank
+was reviewed by hand. The findings and what covers each. A finding of a later step is marked
+planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - Magic's extraction counts metal4 over each MIM plate as 72 fF of coupling to the metal3
+       below, although the plate lies between them. z1 carries 555 fF to vss, 435 fF of it this
+       artefact, and the core reads 947 Hz at tt against 987 Hz without it.
+     - eats f0 margin at ss_cold
+     - Metal4 only over each plate's contact strip.
+     - planned: the f0 rows on the redrawn core
+   * - R15
+     - layout/biquad_core.tcl computes its layout (a row placer, track assignment, left-edge
+       packing and a search for a free riser), so no wire is written down.
+     - breaks the layout rule
+     - A script that places every device and draws every wire at written coordinates.
+     - planned: the redrawn core, its DRC and LVS
+   * - R16
+     - The two follower loop nodes couple by 17.5 fF and f2 couples to the first by 13.6 fF, which
+       the loop bench lumps to vss.
+     - minor
+     - A vss line between them, and the loop bench's loads taken from the extraction.
+     - planned: follower_pm on the redrawn core
+   * - R17
+     - The follower sinks are single units either side of their reference, not common-centroid.
+     - minor
+     - Sinks common-centroid with their reference.
+     - planned: thd_mismatch on the redrawn core
+   * - R18
+     - Code 31, tt. The rectifier's input follower ran on the fixed irect leg, so its three-unit
+       class-A sink (3.3 nA) capped bp, and the aux amp's 80 µm² gate hung on bp. The input peak
+       for -30 dB THD was 0.10 nA at code 31, and 7.75 nA read -19.7 dB.
+     - blocks the bank's upper channels
+     - Above code 5 the class-A legs and the aux amp carry three times (the aux amp half) the
+       excess of code × Iu/5 over Iu, from added units. The aux input is 10 µm².
+     - own row thd_code31 at every corner (-34.1 dB at tt). `make fullscale` at codes 1, 2, 4,
+       8, 16, 24 and 31 (doc/fullscale_tt.csv).
+   * - R19
+     - Code 0, 40 ms transient: idle envelope 56.9 pA at ff_hot, 12.9 pA at tt, and 16.6 nA of
+       supply at tt without the reference.
+     - blocks the bank's power and features
+     - A decode of code 0 in the DAC gates the ties and irect (warm park), holds the servo's
+       integrator at vref and pulls env to vss.
+     - own rows idle_code0, supply_code0 and wake at every corner
+   * - R20
+     - Overload, tt. A 3 nA burst at code 4 moved the servo to +228 pA and the envelope stayed
+       above 25 pA for about 5 ms. At code 1, 6 nA pinned the servo at its clamp and the envelope
+       read 0.12 nA, below the 0.37 nA of a 3 nA input.
+     - wrong features under loud input
+     - See R27.
+     - own rows envelope_monotonic and burst_recovery
+   * - R21
+     - The model's block decks measure their own copies of the OTAs and the lead capacitor, so a
+       core whose OTA1 has a third tail unit reads 18.6% off in the model. Missing wire nets read
+       as zero and tails are found by device name.
+     - the model follows the design only by hand edits
+     - Decks that read each instance's subcircuit and sizes from the netlist, and fail on what
+       they do not measure.
+     - planned: a variant test outside CI
+   * - R22
+     - Nine mutations of the measurement and model code pass every test, the sweep prints a model
+       miss and exits 0, and datasheet figures are typed in with no generated table behind them.
+     - a wrong figure would pass
+     - Known-answer tests for every untested function, a sweep miss that fails or is recorded,
+       every datasheet figure from a generated table.
+     - planned: the tests and the datasheet
+   * - R23
+     - The rectifier's input follower is a feedback loop whose margin was shown only by a block
+       bench outside CI, through 40 fF, while bp carries gm_q's copy drains, the servo's output
+       and wiring.
+     - a stability row was missing
+     - A loop bench of the follower in the channel, opened between its aux amp and the
+       common-gate device, with bp's real load.
+     - own row rectifier_pm at codes 1, 4 and 31 at every corner (64.9 to 67.1 degrees)
+   * - R24
+     - Crossings with the MIM low, 0 C and 1.62 V (ss and ff), 1 nA at f0. The envelope read 0.80
+       and 0.84 nA and the rectifier ratio 1.23 and 1.30, from an oscillation near 20 kHz.
+     - breaks channel_typ at a crossing
+     - The loop was the rectifier's input follower (21.9 degrees at tt, 18.7 degrees at
+       ff_1v62_0c). Its aux input now puts 10 µm² of gate on bp instead of 80 µm² (design
+       failures, Whole code range).
+     - signoff/channel_crossings.toml at both crossings, run by `make check`; the channel, thd and
+       rectifier_loop benches in `make crossings`
+   * - R25
+     - Bank f0 at ss_cold and ff_hot. An untrimmed PTAT channel moves f0 by -16 to -27% at ss_cold
+       and +4 to +13% at ff_hot over codes, so every channel misses a ±10% row at ss_cold.
+     - blocks a bank f0 row as first planned
+     - The bank's rows judge what the bank adds: neighbour ratios, channel 6 in the f0 window,
+       each channel within ±3% of the single channel at its code and share.
+     - planned: the bank's rows
+   * - R26
+     - A splitter gain of one. Channel 0 reads -15.5 dB THD at 1 nA while channel 15 needs about
+       3 nA for 36 dB.
+     - blocks the bank's envelope and dynamic range
+     - Splitter gain of code times share over four, and thd_code31 held at 7.75 nA.
+     - thd_code31 (this step); planned: the bank's per-channel rows
+   * - R27
+     - Overload at codes 1 and 4. bp carries at most I_Bq plus the servo's clamp, so a trigger on
+       the rectifier's class-A never fires. CF1's one-unit sink runs out first (above about 0.47 nA
+       at code 1), z1 rails, and the clipped wave's mean drives the servo to its clamp.
+     - the planned overload fix would not act
+     - A flag of the core's overload holds the servo's gain off while it stands and for a few
+       2Q/ω0 after.
+     - own rows envelope_monotonic and burst_recovery
+   * - R28
+     - Code 0 with supply ≤ 1 nA. Keeping vref and vcas costs 1.7 to 2.2 nA, and gating them
+       floats the reference cascodes, so the wake would start from charged capacitors that no
+       bench runs.
+     - blocks supply_code0 or voids the wake row
+     - Supply at code 0 ≤ 3 nA with a warm park, and a wake bench from a parked state reached by a
+       transient (code 4, 0, 4).
+     - own rows supply_code0 and wake at every corner
+   * - R29
+     - CI time of the bank. A seeded whole-bank .ac, envelope transients of the whole bank and
+       many-step overload transients would add well over 40 minutes on 8 cores.
+     - breaks the 30-minute aim
+     - One nominal whole-bank .ac per corner, envelope and noise rows on one-channel decks, five
+       overload steps.
+     - the CI time recorded with each landing (five overload steps in this step); planned: the
+       bank

@@ -106,9 +106,9 @@ def netlist():
         punit("pshift", "shift", "dcode", "vdd", "follower bias, an eighth of the range"),
         punit("pshiftfix", "shift", "dfix", "vdd"),
         nunit("nshift", "shift", "shift", "vss"),
-        nunit("nfollowgain", "vdd", "gainp", "gainf", "follower"),
+        mos("nfollowgain", "vdd", "gainp", "gainf", "gainf", "nfet", *NUNIT, "follower, bulk on source"),
         nunit("nfollowgainsink", "gainf", "shift", "vss"),
-        nunit("nfollowrange", "vdd", "rangep", "rangef", "follower"),
+        mos("nfollowrange", "vdd", "rangep", "rangef", "rangef", "nfet", *NUNIT, "follower, bulk on source"),
         nunit("nfollowrangesink", "rangef", "shift", "vss"),
     ]
 
