@@ -41,11 +41,13 @@ vinj2i j2i a2i dc 0
 vsense2i j2i g2i dc 0
 iinj2i 0 j2i dc 0 ac 1
 
-* F1: SOURCE 1 PF AND 100 MOHM, OTA2 X- ON F
+* F1: SOURCE 1 PF AND 100 MOHM, OTA2 X- ON F, THE OVERLOAD FLAG'S REPLICA
 .subckt f1load f vcm vref vbp vbnc vdd
 cin f 0 1p
 rin f vcm 100meg
 cwire_in f 0 44f
+cwire_flag f 0 5f
+xreplica vdd f 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its drain det sits within mV of vdd
 xota vref vref tie f vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

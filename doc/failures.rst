@@ -166,3 +166,28 @@ Channel with the servo
   node had settled, but the servo current and the supply current alternated between two values on
   successive time points (+0.7 and -9.3 pA), the ringing of the trapezoidal rule. The startup
   bench integrates with Gear's method (17.0 ms at ss_cold, as before).
+
+Overload
+--------
+
+Figures from the overload and burst benches, 3 nA at code 4 unless noted.
+
+- The first overload flag held the servo from the moment CF1 ran out, and the servo stayed at
+  +453 pA, against +231 pA without the flag. CF1 runs out when the integrator is at the top of
+  its ripple, which at these levels is about 12% of the band-pass current at the servo's output.
+  The hold now starts a quarter period after the trip, when the ripple crosses its mean
+  (+163 pA, of which +90 pA is the servo's own shift at the 1 nA step before).
+- Cutting the gain current alone did not stop the integrator. The gain diodes then discharged
+  through themselves over milliseconds, and the attenuators kept passing a falling share of the
+  clipped wave. At code 1 the envelope read 0.376 nA at 10 nA against 0.401 nA at 3 nA. Both gain
+  nodes are now cleared by switches while hold is asserted.
+- The flag's dividers were series stacks of whole vbn units, fourteen gates on ibias, which
+  slowed the DAC's line at power-up. The start-up time read 14.65 ms at tt and 18.08 ms at
+  ss_cold against 13.67 and 17.04 ms. The nfets on ibias are a sixth of a unit wide now
+  (13.71 ms at tt).
+- The trapezoidal rule rang on the flag's timer while the trip device held it at vdd, and left it
+  anywhere from 0.7 V below to 0.3 V above vdd when the device turned off, so the hold time
+  varied by half. The overload and burst benches integrate with Gear's method.
+- With the trip at nU_T ln 7 above f1's level, the flag tripped a period later at ff_hot, after
+  the servo had followed the burst's onset by about 130 pA, and burst_recovery read 6.6 periods
+  at code 4. The trip lies at nU_T ln 5 now (5.1 periods).

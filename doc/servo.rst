@@ -36,6 +36,9 @@ ripple and noise.
    * - vref
      - servo
      - reference of the output pair and of the clamp replicas
+   * - hold
+     - overload, servo
+     - asserted (at vdd) while the core's first follower has run out; cuts the servo's gain current
 
 Design
 ------
@@ -246,6 +249,111 @@ peak gain reads +0.70 dB against +0.04 dB without the servo (schematic core, tt)
 2.09 to 2.07. The response stays linear. At code 31 the loop gain at f0 is 1.3% and the effect is
 small.
 
+Overload hold
+-------------
+
+Under loud input the core runs out before the rectifier does. CF1's class-A sink of one vbn unit
+carries about 2.3 times the input at f0, so above about 0.47 nA at code 1 (1.9 nA at code 4) its
+common-gate device turns off, z1 rails, and the clipped wave leaves a mean on bp. Without a hold
+the servo integrated that mean, moved to +231 pA under a 3 nA tone at code 4 and to its clamp
+(+446 pA) under 10 nA at code 1, where the envelope then read 0.12 nA against 0.39 nA at 3 nA.
+
+The overload block (spice/overload.spice) watches f1, the channel's in pin, and asserts hold while
+CF1 has run out. While hold is asserted the servo's gain current is cut and both gain nodes are
+cleared, so int keeps its charge and the envelope after a loud sound decays with the filter.
+
+.. code-block:: text
+
+   in (f1) ─► replica 1/4 of the aux device ─► det ─► trip ─► timer ─► expired
+                  load 2 x 0.14 I_B                          0.6 pF, 0.14 I_B
+   expired ─► delay (0.46 pF, 0.14 I_B up, 0.3 I_B down) ─► two inverters ─► hold
+   hold ─► servo: switch on the pgain bank, gain to vss, gainp to vdd
+
+- The replica copies CF1's aux input device at a quarter of its W/L with its gate on in, against
+  a load of about five times its current, so det falls once f1 has risen nU_T ln 5 above its
+  regulated level. f1 only rises when the common-gate device has turned off. The replica adds
+  about 10 fF to f1, and the loop bench carries it in the f1 load (CF1's margin 69.3 degrees
+  against 69.6, while CF2 sets follower_pm at 59.1 degrees as before).
+- Each trip charges the timer to vdd, and a code-scaled current discharges it, so the hold ends
+  about three 2Q/ω0 after the last trip at every code.
+- CF1 runs out when the integrator is at the top of its ripple, which at these levels is about
+  12% of the band-pass current at the servo's output. The hold therefore starts a quarter period
+  after the trip, when the ripple crosses its mean.
+- The nfets on ibias are a sixth of a vbn unit wide, to keep the line's capacitance and the
+  start-up time as they were. Every current is a copy of ibias, so the block draws nothing at
+  code 0 and 0.94 nA at code 4 (tt), where the supply bench reads 99.56 nA against 98.62 nA.
+
+Figures of the block, from a copy of the flag beside the channel at its operating point, with a
+0.3 V step of 50 us on the copy's in:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - code 1
+     - code 4
+     - code 31
+   * - trip above f1's level at tt (ss_cold, ff_hot)
+     - 57 mV (52, 65)
+     - 62 mV (56, 72)
+     - 69 mV (62, 80)
+   * - delay from trip to hold at tt, against a quarter period
+     - 1.00 ms, 1.02 ms
+     - 0.30 ms, 0.27 ms
+     - 48 us, 37 us
+   * - delay at ss_cold, ff_hot, against a quarter period
+     - 1.57 ms, 0.56 ms (1.19, 0.88)
+     - 0.46 ms, 0.18 ms (0.31, 0.23)
+     - 72 us, 30 us (44, 31)
+   * - hold after the last trip at tt, in 2Q/ω0
+     - 8.3 ms, 3.2
+     - 2.0 ms, 3.0
+     - 0.26 ms, 2.7
+   * - supply at tt
+     - 0.25 nA
+     - 0.94 nA
+     - 6.8 nA
+
+The delay follows the threshold of an nfet and misses the quarter period by up to 64% long at
+ss_cold (code 31) and 36% short at ff_hot (code 1). The hold then keeps int up to half the ripple
+away from its mean, which the servo removes after the hold with its own corner.
+
+Results of the project's own rows (signoff sim, extracted core, tt, ss_cold, ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - envelope_monotonic, code 1, 4, 31
+     - at least 1
+     - 1.103, 1.122, 1.013
+     - 1.087, 1.102, 0.988
+     - 1.110, 1.157, 0.960
+   * - burst_recovery, code 1, 4
+     - at most 10 periods
+     - 4.15, 4.33
+     - 4.21, 3.93
+     - 4.49, 5.07
+
+Without the flag the burst_recovery row read 3.79 and 5.11 periods at tt and envelope_monotonic
+read 0.304 and 1.120 at codes 1 and 4.
+
+- Recovery takes 4 to 5 periods, not the ring-down's 3, because the hold keeps the servo's own
+  shift under a large tone (the halves weigh about 12% apart, +90 pA at 1 nA and code 4), and the
+  servo removes it after the hold with its corner.
+- At code 1 and 10 nA the core stops ringing. f2 and z2 fall to 0 V and bp carries a steady
+  current of about -0.4 nA, which the envelope reads (0.44 nA against 0.39 nA at 3 nA at tt).
+- At code 31 CF1 does not run out within 10 nA and the flag stays idle. The rectifier's input
+  follower runs on the fixed irect leg there, its 3.3 nA class-A runs out at 10 nA, and the servo
+  goes to its clamp (-1.4 to -2.2 nA), so the ratio reads 0.96 to 1.01. These figures are from
+  that rectifier.
+- At tt the overload bench takes 84, 60 and 112 s of CPU at codes 1, 4 and 31, and the burst
+  bench 76 and 55 s at codes 1 and 4.
+
 Not covered
 -----------
 
@@ -253,3 +361,8 @@ Not covered
   needs 4 to 12 ms to return to its null (review finding S1, not simulated).
 - At code 0 the gain current is a few fA and int drifts to a clamp at 70 C, so an idle channel can
   show about 0.4 nA of envelope (review finding S2, not simulated).
+- The overload flag has not been run over the mismatch seeds. By hand its trip lies about fifteen
+  sigma above the offset of the replica against CF1's aux device and of its load.
+- The flag also trips while the core starts, and holds the servo until about 4 ms at code 4 (tt).
+  The startup bench reads 13.75 and 17.19 ms at tt and ss_cold against 13.67 and 17.04 ms without
+  the flag.

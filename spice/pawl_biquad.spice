@@ -1,4 +1,4 @@
-* pawl_biquad channel: filter core, bias DAC, envelope rectifier and spare-output ties
+* pawl_biquad channel: filter core, bias DAC, envelope rectifier, offset servo with its overload hold, and spare-output ties
 
 .include biquad_core.spice
 .include core_lines.spice
@@ -9,6 +9,7 @@
 .include bias_dac.spice
 .include rectifier.spice
 .include servo.spice
+.include overload.spice
 
 * The band-pass net is split into bp and bp_rect so that a testbench can read the current
 * into the rectifier through an ammeter, and the servo's output has a pin of its own so that a
@@ -17,7 +18,8 @@
 xcore in bp lp bpq ibias vref vdd vss biquad_core
 xdac iref code0 code1 code2 code3 code4 ibias vcm vref lp bpq irect vdd vss bias_dac
 xrect bp_rect env sense_pos sense_neg irect vdd vss rectifier
-xservo sense_pos sense_neg servo ibias irect vref vdd vss servo
+xservo sense_pos sense_neg servo ibias irect vref hold vdd vss servo
+xflag in ibias hold vdd vss overload
 
 * SPARE OUTPUT TIES
 * 3 nA class-A leg from the DAC into each diode, so a spare output never floats
@@ -37,6 +39,8 @@ cwire_sense_pos sense_pos vss 5f
 cwire_sense_neg sense_neg vss 5f
 cwire_lp lp vss 10f
 cwire_bpq bpq vss 10f
+cwire_in in vss 5f $ the core's in pin to the overload flag
+cwire_hold hold vss 10f
 .ends
 
 .subckt pawl_biquad in vcm env iref code0 code1 code2 code3 code4 lp bpq vdd vss

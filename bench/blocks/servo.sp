@@ -30,7 +30,7 @@ vamm bp bprect 0
 cwire_bprect bprect 0 5f
 hamm namm 0 vamm 1
 xrect bprect env sense_pos sense_neg irect vdd 0 rectifier
-xservo sense_pos sense_neg out ibias irect vref vdd 0 servo
+xservo sense_pos sense_neg out ibias irect vref 0 vdd 0 servo
 cwire_sense_pos sense_pos 0 5f
 cwire_sense_neg sense_neg 0 5f
 cwire_out out 0 {c_servo}

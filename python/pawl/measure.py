@@ -141,3 +141,44 @@ def rising_crossing(points, limit):
             share = (limit - low_y) / (high_y - low_y)
             return float(np.exp(np.log(low) + share * (np.log(high) - np.log(low))))
     raise MeasureError(f"no point rises above {limit:g}")
+
+
+def least_ratio(values):
+    """The least ratio of each value to the one before it; values in order, all positive."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise MeasureError("a ratio needs at least two values")
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasureError(f"a value is not positive ({', '.join(f'{value:g}' for value in values)})")
+    return min(later / earlier for earlier, later in zip(values, values[1:]))
+
+
+def recovery_time(time, signal, frequency, level, start, stay_periods=2, points=256):
+    """Time from start until the mean of signal over one period, sliding, is below level for good.
+
+    The mean over the period that ends at start must lie above level, and the run must hold
+    stay_periods after the recovery to show that the signal stays below it.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    period = 1 / frequency
+    if start - period < time[0] or start >= time[-1]:
+        raise MeasureError(f"the start at {start:g} s does not leave one period before it inside the run")
+    count = int(np.floor((time[-1] - start) * frequency * points))
+    grid = start - period + np.arange(points + count + 1) / (points * frequency)
+    samples = np.interp(grid, time, signal)
+    total = np.concatenate(([0.0], np.cumsum(samples)))
+    sliding = (total[points + 1:] - total[1:-points]) / points
+    moments = grid[points:]
+    if sliding[0] < level:
+        raise MeasureError(f"the mean over the period before {start:g} s is {sliding[0]:g}, already below {level:g}")
+    above = np.nonzero(sliding >= level)[0]
+    last = above[-1]
+    if last == sliding.size - 1:
+        raise MeasureError(f"the mean is still above {level:g} at the run's end")
+    recovered = _crossing(moments, sliding, level, last)
+    if time[-1] - recovered < stay_periods * period:
+        raise MeasureError(f"fewer than {stay_periods} periods after the recovery at {recovered:g} s")
+    return recovered - start

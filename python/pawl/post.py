@@ -15,6 +15,8 @@ from pawl import measure, raw  # noqa: E402
 PERIODS = 4
 OFFSET_PERIODS = 2
 FULL_SCALE = 1e-9
+OVERLOAD_STEPS = 5
+RECOVERY_LEVEL = 25e-12  # the idle envelope's limit
 
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -220,8 +222,54 @@ def startup(folder):
     return {"settle_ms": last * 1e3} | {f"settle_{name}_ms": value * 1e3 for name, value in settled.items()}
 
 
+def overload(folder):
+    """Envelope at the end of each step of the input peak, and the least ratio of a step to the one before.
+
+    Each step is read over its last periods, just before the next one starts, and the last step
+    over the run's end.
+    """
+    frequency = printed(folder, "tran_f0_hz")
+    starts = [printed(folder, f"step{number}_s") for number in range(1, OVERLOAD_STEPS + 1)]
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
+    ends = starts[1:] + [time[-1]]
+    for number, (start, end) in enumerate(zip(starts, ends), 1):
+        if end - OFFSET_PERIODS / frequency < start:
+            raise measure.MeasureError(f"step {number} from {start:g} to {end:g} s is shorter than {OFFSET_PERIODS} periods")
+    figures = {}
+    envelopes = []
+    for number, end in enumerate(ends, 1):
+        envelope = measure.mean(time, vector(data, "i(venv_sense)", path), frequency, OFFSET_PERIODS, end)
+        servo = measure.mean(time, vector(data, "i(vservo_sense)", path), frequency, OFFSET_PERIODS, end)
+        envelopes.append(envelope)
+        figures[f"envelope_step{number}_na"] = envelope * 1e9
+        figures[f"servo_step{number}_pa"] = servo * 1e12
+    figures["envelope_ratio_min"] = measure.least_ratio(envelopes)
+    return figures
+
+
+def burst(folder):
+    """Periods of f0 from the burst's end until the envelope, averaged over one period, stays below the idle limit."""
+    frequency = printed(folder, "tran_f0_hz")
+    start = printed(folder, "burst_start_s")
+    end = printed(folder, "burst_end_s")
+    data, path = transient(folder, "tran.raw")
+    time = vector(data, "time", path)
+    envelope = vector(data, "i(venv_sense)", path)
+    servo = vector(data, "i(vservo_sense)", path)
+    recovery = measure.recovery_time(time, envelope, frequency, RECOVERY_LEVEL, end)
+    before = measure.mean(time, servo, frequency, OFFSET_PERIODS, start)
+    return {
+        "burst_recovery_periods": recovery * frequency,
+        "envelope_burst_na": measure.mean(time, envelope, frequency, OFFSET_PERIODS, end) * 1e9,
+        "servo_before_pa": before * 1e12,
+        "servo_shift_pa": (measure.mean(time, servo, frequency, OFFSET_PERIODS, end) - before) * 1e12,
+        "servo_after_pa": measure.mean(time, servo, frequency, OFFSET_PERIODS) * 1e12,
+    }
+
+
 KINDS = {"ac": ac, "tune": tune, "codes": codes, "thd": thd, "noise": noise, "channel": channel, "startup": startup,
-         "offset": offset, "envelope": envelope}
+         "offset": offset, "envelope": envelope, "overload": overload, "burst": burst}
 
 
 def main(argv):

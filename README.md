@@ -54,6 +54,8 @@ f0 on the extraction reads 5.4% below the schematic (931 against 984 Hz at tt), 
 
 The crossings of the ranges and the code-1 run over the seeds are recorded in doc/crossings.rst, with every row met at each crossing.
 
+The overload rows envelope_monotonic and burst_recovery came after that run. Their figures from `signoff sim` on the same netlists are in doc/servo.rst (Overload hold). envelope_monotonic at code 31 is open in signoff/pending, because the rectifier's class-A runs out there before the core does.
+
 ### Input full scale
 
 The input peak at f0 for -30 dB THD of the current into the rectifier, at tt, from `make fullscale` (doc/fullscale_tt.csv):
@@ -71,6 +73,7 @@ Full scale scales with the tails up to code 16. Above that the rectifier's input
 
 - The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (review finding S1, a hand figure).
 - At code 0 the channel is off, but the servo's integrator can drift to a clamp at 70 C and show about 0.4 nA of envelope (review finding S2, a hand figure).
+- Above about 0.47 nA at code 1 and 1.9 nA at code 4 the core's first follower runs out, and the servo is held until about three 2Q/ω0 after the input has fallen below that. After a loud burst the envelope returns below 25 pA within 4 to 5 periods of f0. At code 1 and 10 nA the core stops ringing and bp carries a steady current of about -0.4 nA, which the envelope reads.
 
 ## Layout
 
@@ -106,7 +109,8 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 | biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor, drawn in layout/biquad_core.tcl |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm and fixed legs (typed out by scripts/gen_bias_dac.py) |
 | rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier with sense units for the servo |
-| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair and clamps (typed out by scripts/gen_servo.py) |
+| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair, clamps and the hold switches (typed out by scripts/gen_servo.py) |
+| overload | spice/overload.spice | flag of CF1 running out, from a replica of its aux input device on f1, that holds the servo's integrator from a quarter period after the trip until about three 2Q/ω0 after the last one |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq |
 
 | pin | direction | function |
