@@ -1,5 +1,6 @@
 * pawl_biquad overload: envelope as the input peak at f0 steps through 0.1, 0.3, 1, 3 and 10 nA
-.param code=4 ipk=0 fsig=1k
+.param code=4 ipk=0 fsig=1k scale=1
+.csparam scale={scale}
 .include $ROOT/spice/pawl_biquad.spice
 .include $ROOT/bench/fixture.spice
 vdd_sense vdd 0 {vdd}
@@ -10,7 +11,7 @@ vdd_sense vdd 0 {vdd}
 
 * STEPS
 * Each source adds the rise to the next peak. They start whole periods apart, so all five
-* add in phase.
+* add in phase. scale multiplies every peak, for runs of the upper codes outside the rows.
 istep1 vss source dc 0 sin(0 0 1k 0)
 istep2 vss source dc 0 sin(0 0 1k 0)
 istep3 vss source dc 0 sin(0 0 1k 0)
@@ -47,11 +48,16 @@ echo "step2_s = $&step2_s"
 echo "step3_s = $&step3_s"
 echo "step4_s = $&step4_s"
 echo "step5_s = $&step5_s"
-alter @istep1[sin] = [ 0 0.1n $&tran_f0 $&step1_s ]
-alter @istep2[sin] = [ 0 0.2n $&tran_f0 $&step2_s ]
-alter @istep3[sin] = [ 0 0.7n $&tran_f0 $&step3_s ]
-alter @istep4[sin] = [ 0 2n $&tran_f0 $&step4_s ]
-alter @istep5[sin] = [ 0 7n $&tran_f0 $&step5_s ]
+let peak1 = 0.1e-9*scale
+alter @istep1[sin] = [ 0 $&peak1 $&tran_f0 $&step1_s ]
+let peak2 = 0.2e-9*scale
+alter @istep2[sin] = [ 0 $&peak2 $&tran_f0 $&step2_s ]
+let peak3 = 0.7e-9*scale
+alter @istep3[sin] = [ 0 $&peak3 $&tran_f0 $&step3_s ]
+let peak4 = 2e-9*scale
+alter @istep4[sin] = [ 0 $&peak4 $&tran_f0 $&step4_s ]
+let peak5 = 7e-9*scale
+alter @istep5[sin] = [ 0 $&peak5 $&tran_f0 $&step5_s ]
 
 tran $&step $&stop 0 $&step
 write tran.raw i(venv_sense) i(vservo_sense) v(in)
