@@ -26,39 +26,42 @@ rcode2 drive2 code2 10k
 rcode3 drive3 code3 10k
 rcode4 drive4 code4 10k
 
-* CHANNEL COPY
+* CHANNEL
 * The fixture's reference, source and envelope load around one channel, with the servo's
 * output and the band-pass net brought out on pins of their own.
-.subckt channel_copy servo bp code0 code1 code2 code3 code4 vdd vss
 bref iref vss i={iref0*(temper+273.15)/300.15*(1-exp(-max(v(iref,vss),0)/0.05))}
 csource in vss 1p
 rsource in vcm 100meg
 xmirror env env vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq bp bp servo rect_loop rect_loop vdd vss pawl_channel
-.ends channel_copy
+xdut in vcm env iref code0 code1 code2 code3 code4 lp bpq g g a rect_loop rect_loop vdd vss pawl_channel
 
-* DOUBLE INJECTION
-* Two copies with identical operating points. In copy v a voltage source in series between
-* the servo's output and bp injects, in copy i a current source into the joined node does.
-* Middlebrook's T = (Tv Ti - 1)/(Tv + Ti + 2) holds whatever the impedances on either side.
-vinjv jv av dc 0 ac 1
-vsensev jv gv dc 0
-vinji ji ai dc 0
-vsensei ji gi dc 0
-iinji vss ji dc 0 ac 1
-xcopyv av gv code0 code1 code2 code3 code4 vdd vss channel_copy
-xcopyi ai gi code0 code1 code2 code3 code4 vdd vss channel_copy
+* INJECTION
+* A voltage source in series between the servo's output and bp, and a current source into the
+* joined node, each driven in an .ac of its own on the same operating point. Middlebrook's
+* T = (Tv Ti - 1)/(Tv + Ti + 2) holds whatever the impedances on either side. Two copies of the
+* channel, one for each injection, once failed to find their joint operating point at ss_cold.
+vinj j a dc 0 ac 1
+vsense j g dc 0
+iinj vss j dc 0 ac 0
 
 .control
 op
-let int_v = v(xcopyv.xdut.xservo.int)
-let rect_pa = i(vsensev)*1e12
+let int_v = v(xdut.xservo.int)
+let vref_v = v(xdut.vref)
+let rect_pa = i(vsense)*1e12
 echo "int_v = $&int_v"
 echo "servo_out_pa = $&rect_pa"
+if abs(int_v - vref_v) > 0.1
+  echo "error: the servo is not at its null"
+  quit 1
+end
 
 ac dec 20 1 100k
-let tv = -v(av)/v(gv)
-let ti = i(vinji)/i(vsensei)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 100k
+let tv = -ac1.v(a)/ac1.v(g)
+let ti = ac2.i(vinj)/ac2.i(vsense)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = mag(t)
 let phase = 180/pi*cph(t)
