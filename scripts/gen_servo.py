@@ -120,9 +120,9 @@ def netlist():
         punit("pshift", "shift", "dcode", "vdd", "follower bias, an eighth of the range"),
         punit("pshiftfix", "shift", "dfix", "vdd"),
         nunit("nshift", "shift", "shift", "vss"),
-        mos("nfollowgain", "vdd", "gainp", "gainf", "gainf", "nfet", *NUNIT, "follower, bulk on source"),
+        nunit("nfollowgain", "vdd", "gainp", "gainf", "follower"),
         nunit("nfollowgainsink", "gainf", "shift", "vss"),
-        mos("nfollowrange", "vdd", "rangep", "rangef", "rangef", "nfet", *NUNIT, "follower, bulk on source"),
+        nunit("nfollowrange", "vdd", "rangep", "rangef", "follower"),
         nunit("nfollowrangesink", "rangef", "shift", "vss"),
     ]
 
