@@ -248,7 +248,7 @@ planned.
        read 0.12 nA, below the 0.37 nA of a 3 nA input.
      - wrong features under loud input
      - See R27.
-     - own rows envelope_monotonic and burst_recovery
+     - own rows envelope_monotonic and burst_recovery at every corner
    * - R21
      - The model's block decks measure their own copies of the OTAs and the lead capacitor, so a
        core whose OTA1 has a third tail unit reads 18.6% off in the model. Missing wire nets read
@@ -318,3 +318,66 @@ planned.
        overload steps.
      - the CI time recorded with each landing (five overload steps in this step); planned: the
        bank
+
+Review of the code range, the off state and overload as built
+-------------------------------------------------------------
+
+The code-scaled rectifier legs, the park at code 0 and the overload flag changed the
+architecture, so before the corner runs of this step one reviewer who had no part in them read
+the specification, the plan, the as-built netlists and the design notes, and confirmed each case
+with short runs at tt (and ff_hot where named). No seeded run was made for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Code 31, tt, a steady 3 nA tone at f0. The servo moved from 407 to 1015 pA, so the DC into
+       the rectifier reached 18% of the band-pass peak, and after 20 periods of 3 nA the envelope
+       still read 196 pA 14 periods later. The nfet split passed 4.45% of the positive sense copy
+       and the pfet split 8.07% of the negative one, because the two nfet followers that shift the
+       pfet split's gates sit about 0.1 V apart and their body effect passes only 92.8 of the
+       112.1 mV between the pfet diodes. The weighting error grows with the density ratio that the
+       gain cap sets above code 4.
+     - eats margin at the upper codes (no row)
+     - Tried: the followers with their bulk on their source (an isolated p-well when drawn). A
+       3 nA tone then moved the servo by 115 pA at code 4 and 166 pA at code 31 instead of 232 and
+       607 pA, but the idle envelope at ff_hot and code 31 rose from 18.8 to 24.8 pA against the
+       25 pA of idle_envelope, so the change was taken back (design failures, Whole code range).
+       Open: one split for both halves. The recovery at code 31 is stated as a limit of use.
+     - burst bench at code 31 outside the rows (datasheet, Overload)
+   * - V2
+     - The overload flag was first measured on the rectifier with the fixed class-A leg, where
+       envelope_monotonic read 0.960 at ff_hot and code 31, and its 10 nA step does not reach
+       CF1's run-out at code 31 (about 15 nA by hand).
+     - minor
+     - Measured again on the merged channel (3.12 to 3.17 at code 31). A run outside the rows
+       steps code 31 through 0.3 to 30 nA.
+     - envelope_monotonic at every corner; the overload bench with scale = 3 (datasheet,
+       Overload)
+   * - V3
+     - Documents quoted figures of netlists that were no longer the design: full scale 0.10 nA at
+       code 31, start-up and the recovery after a code change from a hand figure.
+     - minor
+     - Tables and notes taken again from the sign-off run of this step; the code change from
+       code 31 to code 1 is a bench of its own outside CI.
+     - the README and the datasheet; `make crossings` runs the codechange bench at tt
+   * - V4
+     - A parked channel still draws its reference current (5.05 nA of iref at ff_hot against
+       1.09 nA of its own supply), which supply_code0 leaves out by definition.
+     - minor
+     - planned: the bank's shared mirror gates a parked channel's share
+     - planned: the bank's supply row
+
+Found sound by the reviewer: the knee of the excess (off at code 4), the follower's margin at
+codes 1, 4 and 31, bp's headroom after the smaller aux device (gm_q's copy sink keeps its main
+device saturated), the decode and the gating at code 0, an endless park (nothing rails, and the
+wake from it takes 8.56 ms), the flag drawing nothing at park, start-up with the flag, and the
+CPU time of the new benches. Not checked by the reviewer: seeded runs, the rows at other corners,
+a wake to other codes or in a quarter-reference channel, glitches through code 0 during a code
+change, and layout.

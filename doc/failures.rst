@@ -199,6 +199,12 @@ Whole code range
   transient from 0 V, which left bp at 0.13 V with the follower off, and the .ac still printed a
   margin. The bench now holds one channel and runs two .ac analyses on its operating point, one
   for each injection, and it fails when bp or the follower's gate is off its working level.
+- After 20 periods of 3 nA at code 31 the envelope stayed above 25 pA for about 25 periods,
+  because the servo weighs the two halves of a tone unequally (see the design review, V1). With
+  the two followers that shift the pfet split's gates given their bulk on their source, a 3 nA
+  tone moved the servo by 166 pA instead of 607 pA at code 31, but the idle envelope at ff_hot and
+  code 31 read 24.8 pA against 18.8 pA and the 25 pA limit. The followers stay on vss, and the
+  recovery at the upper codes is a limit of use.
 
 Off state at code 0
 -------------------
