@@ -231,8 +231,10 @@ planned.
        class-A sink (3.3 nA) capped bp, and the aux amp's 80 µm² gate hung on bp. The input peak
        for -30 dB THD was 0.10 nA at code 31, and 7.75 nA read -19.7 dB.
      - blocks the bank's upper channels
-     - Above code 5 the class-A legs and the aux amp carry three times (the aux amp half) the
-       excess of code × Iu/5 over Iu, from added units. The aux input is 10 µm².
+     - Above code 5 the class-A legs carry three times the excess of code × Iu/5 over Iu, from
+       added units. The aux input is 10 µm². The aux amp stays on the fixed leg, because its
+       scaled current left the common-gate device no drain voltage at ff, 1.62 V and 70 C
+       (design failures, Whole code range).
      - own row thd_code31 at every corner (-34.1 dB at tt). `make fullscale` at codes 1, 2, 4,
        8, 16, 24 and 31 (doc/fullscale_tt.csv).
    * - R19

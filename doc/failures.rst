@@ -172,9 +172,8 @@ Whole code range
 
 - At code 31 a 7.75 nA peak at f0 read -19.7 dB THD at tt. The rectifier's input follower ran on
   the fixed irect leg at every code, so its three-unit class-A sink (3.3 nA) ran out on every
-  positive half-wave. Above code 5 the class-A legs and the aux amp now also carry the excess of
-  a code-scaled current over the fixed unit, three times the excess in the sink and the source
-  (-34.1 dB at tt).
+  positive half-wave. Above code 5 the class-A legs now also carry three times the excess of a
+  code-scaled current over the fixed unit, in the sink and in the source (-34.1 dB at tt).
 - The first cut of that excess mirrored the whole vbn unit (code × Iu) into a four-unit pfet diode
   to take a quarter of it, which cost 4.4 nA at code 4 and 34 nA at code 31. Six vbn units in
   series now feed the excess node directly, against one pfet unit of the fixed leg.
@@ -199,6 +198,14 @@ Whole code range
   transient from 0 V, which left bp at 0.13 V with the follower off, and the .ac still printed a
   margin. The bench now holds one channel and runs two .ac analyses on its operating point, one
   for each injection, and it fails when bp or the follower's gate is off its working level.
+- With the aux amp's current also following the code (half the excess), the crossings run read
+  -29.6 dB at code 31 and 7.75 nA at ff, 1.62 V and 70 C. The larger aux current lifted in by
+  70 mV at code 31, and with fol's quiescent level falling with the supply, fol came down to the
+  level of in at the negative peaks, where the common-gate device had no drain voltage left. The
+  aux amp stays on the fixed leg (-34.3 dB there, -33.6 dB at ss_cold), which also raises the
+  follower's margin at code 31 to about 79 degrees. With the class-A scaled, the follower's input
+  impedance at f0 is about the same at code 31 as at code 4, so the fixed aux current costs no
+  THD at tt (-33.8 against -34.1 dB).
 - After 20 periods of 3 nA at code 31 the envelope stayed above 25 pA for about 25 periods,
   because the servo weighs the two halves of a tone unequally (see the design review, V1). With
   the two followers that shift the pfet split's gates given their bulk on their source, a 3 nA

@@ -15,8 +15,10 @@ xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.
 * so the class-A chain uses parallel units only.
 
 * CODE-SCALED EXCESS
-* Above code 5 the class-A legs and the aux amp also carry the excess of code x Iu/5 over the fixed
-* unit Iu, so the sink keeps about three times the band-pass full scale at every code. ibn is the
+* Above code 5 the class-A legs also carry three times the excess of code x Iu/5 over the fixed
+* unit Iu, so the sink keeps about three times the band-pass full scale at every code. The aux amp
+* stays on the fixed leg, because its larger current lifted in by 70 mV at code 31 and left the
+* common-gate device no drain voltage at the negative peaks at ff, 1.62 V and 70 C. ibn is the
 * core's vbn line, where one 12/15 unit carries code x Iu. A series stack of units carries about
 * 20% more than its ratio, so six units give about code x Iu/5 and the knee lies near code 5, above
 * the code-4 operating point at every corner.
@@ -59,8 +61,6 @@ xaux1 a in aux1 vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2
 xaux2 aux1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 xaux_load1 aux_inner bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series, about ibias/2
 xaux_load2 a bias_p aux_inner vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series unit
-xaux_excess1 a excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, half the excess
-xaux_excess2 a excess_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcomp a vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, dominant pole of the loop
 xsink1 xsink1_inner ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, 3.4 nA against 2 nA peaks
 xsink1_cascode in ibias xsink1_inner vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60x the main device
