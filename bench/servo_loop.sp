@@ -6,6 +6,11 @@
 * ngspice's default 1 pS across every junction is comparable to the pA node currents here
 .option gmin=1e-15
 
+* The integrator node is held only by the loop, so the operating point starts its search with int
+* near vref. Without it every stepping method failed at ss with 1.98 V and 0 C and the transient
+* fallback left the servo at a rail. The null check below judges the point that is found.
+.nodeset v(xdut.xservo.int)=0.65
+
 vdd_sense vdd 0 {vdd}
 vss_tie vss 0 0
 

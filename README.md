@@ -11,8 +11,12 @@ pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction 
    gm_q x+ ──► bp ──►[rectifier]──► env ──► accelerator input mirror
                ▲          │ sense_pos, sense_neg (signed current at the class-AB stage)
                └─[servo]◄─┘  integrator 1.2 pF, range about ±(0.4 + 0.09·code) nA
-   iref, code[4:0] ──►[bias_dac]──► ibias = code·Iref/4 ──► every core current (tails, followers), servo
-                                 ──► vref, vcm, spare-output ties, rectifier and servo fixed legs
+                  ▲   ▲
+                  │   └── hold ◄──[overload]◄── in (f1 leaving its level: CF1 has run out)
+                  └────── park (code 0: integrator held at vref, env pulled to vss)
+   iref, code[4:0] ──►[bias_dac]──► ibias = code·Iref/4 ──► every core current (tails, followers), servo,
+                                 │                         rectifier class-A above code 5, overload
+                                 ──► vref, vcm, spare-output ties, rectifier and servo fixed legs (off at code 0)
 ```
 
 With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31. The servo's corner follows code up to code 4 and holds above (37, 116 and 101 Hz at codes 1, 4 and 31 at tt).
@@ -96,6 +100,10 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 - The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the bp net's capacitance took enough charge to miss the THD limit.
 - The offset servo splits its sense currents ahead of the integrator, in the ratio of a gain current to the range current, instead of scaling a gain stage after it. Any static stage between the integrator and the output pair ties the transconductance to the range, because the integrator's window stays a few nU_T wide.
 - The rectifier's class-AB stage has a sense unit beside each input device for the servo, the replica stack is doubled to keep the pedestal, and each half-wave mirror has a second output side to restore the signal that the sense units take. The positive half's nfet mirror is 1/8 long, because a 4/2 mirror leaked 2.8 times the quiescent current at ff_hot.
+- Above code 5 the rectifier's class-A legs carry three times the excess of code × Iu/5 over the fixed unit Iu, from added units, so full scale follows the tails to code 31. The aux amp stays on the fixed leg, because its scaled current lifted the input until the common-gate device ran out of drain voltage at ff, 1.62 V and 70 C.
+- The rectifier's aux input device is 10 µm² instead of 80 µm². Its gate was most of bp's capacitance, which set the second pole of the rectifier's follower loop, and the loop oscillated near 20 kHz at the crossings with the MIM low, 0 C and 1.62 V.
+- Code 0 parks the channel warm: the spare-output ties and irect are opened, the vref ladder runs at a quarter, the servo's integrator is held at vref and env is pulled to vss. vref and vcas stay up so that the wake is a small-signal settling.
+- The overload flag watches f1 leave its regulated level with a small replica of CF1's aux input device, outside the drawn core, rather than a copy of CF1's common-gate current inside it. Its hold starts a quarter period after the trip, because CF1 runs out at the top of the integrator's ripple.
 
 ## Blocks
 
@@ -108,8 +116,8 @@ The drawn core passes DRC (the kit's KLayout deck and Magic's full rules) and LV
 | core_lines | spice/core_lines.spice | the core's bias-line references (vbn, vbp, vbpc, vbnc) and the vref load, shared with the loop bench |
 | biquad_core | spice/biquad_core.spice | two cfta, gm_q, core_lines, C1, C2 and the lead capacitor, drawn in layout/biquad_core.tcl |
 | bias_dac | spice/bias_dac.spice | 5-bit binary-weighted PMOS mirror of repeated units, code inverters, vref, vcm, fixed legs and the code-0 decode that parks them (typed out by scripts/gen_bias_dac.py) |
-| rectifier | spice/rectifier.spice | regulated current follower holding the input, then a class-AB current-mirror full-wave rectifier with sense units for the servo |
-| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair, clamps and the park switch on the integrator (typed out by scripts/gen_servo.py) |
+| rectifier | spice/rectifier.spice | regulated current follower holding the input, whose class-A legs follow the code above code 5, then a class-AB current-mirror full-wave rectifier with sense units for the servo; its follower loop is closed outside the cell (a to g) so that a testbench can open it |
+| servo | spice/servo.spice | offset servo: code-scheduled split of the sense currents, integrator, push-pull output pair, clamps, the park switch on the integrator and the hold switches on the gain current (typed out by scripts/gen_servo.py) |
 | overload | spice/overload.spice | flag of CF1 running out, from a replica of its aux input device on f1, that holds the servo's integrator from a quarter period after the trip until about three 2Q/ω0 after the last one |
 | pawl_biquad | spice/pawl_biquad.spice | the channel, with the ties of the spare outputs lp and bpq and the clamp that pulls env to vss at code 0 |
 
@@ -130,10 +138,10 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 - `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
 - `make check` runs the tests of the measurement code and the model, `signoff run` on every configuration in signoff/, prints signoff/pending, and then runs the sweep at tt. It fails on SIGNOFF FAIL or ERROR, or when the sweep cannot run. CI calls it. On 8 cores .ci/run took 574 s on a clean clone on 2026-12-25, SIGNOFF PASS on both configurations.
 - `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ`, `make check` and the runs below build it first.
-- `make crossings` and `make code1` run the benches at the crossings of the ranges and the channel at code 1 over the seeds (doc/crossings.rst), outside CI.
+- `make crossings` and `make code1` run the benches at the crossings of the ranges (the channel, thd and rectifier_loop benches among them) and the channel at code 1 over the seeds (doc/crossings.rst), outside CI. The crossings where the rectifier's follower once oscillated are kept in CI as signoff/channel_crossings.toml.
 - `make sweep` runs the channel's .ac at all 31 codes on the extracted core beside the model at the same corner and writes doc/sweep_tt.csv. `make sweep CORNER=ss_cold` and `CORNER=ff_hot` write the other corners' tables, outside CI. A code where the two differ by more than 5% in f0 or 10% in Q is printed, and the datasheet gives its cause.
 - `make datasheet` runs the sweep, the envelope against input peak and the noise spectrum at tt, and draws the datasheet's plots into doc/ (needs matplotlib, outside CI).
-- `make fullscale` finds the input peak for -30 dB THD at codes 1, 4, 16 and 31 (doc/fullscale_tt.csv), outside CI.
+- `make fullscale` finds the input peak for -30 dB THD at codes 1, 2, 4, 8, 16, 24 and 31 (doc/fullscale_tt.csv), outside CI.
 - `make block BENCH=rectifier CORNER=ss_cold` runs one bench of bench/crossings.toml at one corner through `signoff sim`, which writes the corner's header and netlist.
 
 The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT, python3 with numpy and pytest (matplotlib for the plots), and `signoff`, the sign-off command of this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -141,7 +149,7 @@ The project needs ngspice, Magic, the SKY130 kit under $PDK_ROOT, python3 with n
 ## Documents
 
 - doc/datasheet.md: the datasheet, with the model, the sweep against code, the plots and the changes from the two-CFTA circuit.
-- doc/design_review.rst: the reviews of the plan and of the servo as built, and the test or run that covers each finding.
+- doc/design_review.rst: the reviews of the plan, of the servo as built, of the landing and of the code range, off state and overload as built, and the test or run that covers each finding.
 - doc/failures.rst: design failures met, with cause and fix.
 - doc/servo.rst: the offset servo's design note.
 - doc/crossings.rst: the crossings of the ranges and the code-1 run over the seeds.
