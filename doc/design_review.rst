@@ -142,7 +142,8 @@ corners for the review. The findings and what was done with each:
      - None. The code is static on pins, so no row changes it while running. Returning C_int to
        vref removes the step but made the offset transient four times slower at tt, so it was
        not taken. The README states the settling after a code change.
-     - not simulated
+     - codechange bench (code 31 to 1 at tt, outside CI): 47 pA 5 ms after the change, the servo
+       within 5 pA after 20.7 ms
    * - S2
      - Code 0 at ff_hot. The gain current is the code part, so at code 0 the integrator's inputs
        fall to a few fA, below the junction leakage of int at 70 C (about 0.2 pA). int goes to a

@@ -187,9 +187,9 @@ No row binds at code 31. The input full scale for -30 dB THD against code is lis
 Results
 -------
 
-The servo's rows from the sign-off run recorded in the README (drawn core extracted, the servo,
-rectifier and DAC as schematics). Every locked row of the channel is met with the servo in, and
-the README's table gives them.
+The servo's rows from run C of the README (drawn core extracted, the servo, rectifier, DAC and
+overload flag as schematics). Every locked row of the channel is met with the servo in, and the
+README's table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -201,32 +201,28 @@ the README's table gives them.
    * - idle_envelope, code 4 and 31
      - at most 25 pA
      - 12.0, 12.0
-     - 17.5 (ff_hot, code 31)
+     - 18.8 (ff_hot, code 31)
    * - idle_envelope_mismatch, 20 seeds
      - at most 25 pA
      -
-     - 13.7 (code 31, seed 20)
+     - 14.1 (code 4, seed 9)
    * - small_step, code 4 and 31
      - 50.96 to 76.44 pA
-     - 65.0, 63.9
-     - 75.6 (ff_hot, code 31)
+     - 64.8, 59.0
+     - 57.7 (ss_cold, code 31)
    * - small_step_mismatch, 20 seeds
      - 50.96 to 76.44 pA
      -
-     - 69.4 (code 31, seed 6)
+     - 54.5 (code 31, seed 10)
    * - servo_pm, code 1, 4, 31
      - at least 50 deg
-     - 85.3, 76.3, 76.0
-     - 74.8 (ff_hot, code 4)
+     - 85.2, 75.9, 77.0
+     - 74.4 (ff_hot, code 4)
 
-The loop's unity-gain frequency f_s reads 36.8, 116 and 101 Hz at codes 1, 4 and 31 at tt, 93 Hz
-at code 4 at ss_cold (f0/8.6, above f0/10) and 50 Hz at code 1 at ff_hot (f0/5.4, below f0/5).
-Without the servo the idle envelope over the seeds at tt was 13 to 273 pA at code 4 and 71 to
-1488 pA at code 31.
-
-The step at code 31 sits high because the band-pass gain at f0 exceeds one there, with or without
-the servo, and its spread over the seeds follows the spread of that gain. At ff_hot the worst case
-is 1.1% inside the limit.
+The loop's unity-gain frequency f_s reads 36.6, 116 and 91 Hz at codes 1, 4 and 31 at tt, 93 Hz
+at code 4 at ss_cold (f0/8.6, above f0/10) and 51 Hz at code 1 at ff_hot (f0/5.4, below f0/5),
+in run C. Without the servo the idle envelope over the seeds at tt was 13 to 273 pA at code 4 and
+71 to 1488 pA at code 31 (first cut of the channel).
 
 The offset bench runs its three cases in one transient, 38 s at code 4 and 54 s at code 31 at tt.
 
@@ -338,7 +334,7 @@ The delay follows the threshold of an nfet and misses the quarter period by up t
 ss_cold (code 31) and 36% short at ff_hot (code 1). The hold then keeps int up to half the ripple
 away from its mean, which the servo removes after the hold with its own corner.
 
-Results of the project's own rows (signoff sim, extracted core, tt, ss_cold, ff_hot):
+Results of the project's own rows (run C of the README, extracted core, tt, ss_cold, ff_hot):
 
 .. list-table::
    :header-rows: 1
@@ -350,35 +346,44 @@ Results of the project's own rows (signoff sim, extracted core, tt, ss_cold, ff_
      - ff_hot
    * - envelope_monotonic, code 1, 4, 31
      - at least 1
-     - 1.103, 1.122, 1.013
-     - 1.087, 1.102, 0.988
-     - 1.110, 1.157, 0.960
+     - 1.103, 1.121, 3.154
+     - 1.087, 1.101, 3.131
+     - 1.108, 1.156, 3.183
    * - burst_recovery, code 1, 4
      - at most 10 periods
-     - 4.15, 4.33
-     - 4.21, 3.93
-     - 4.49, 5.07
+     - 4.14, 4.35
+     - 4.22, 3.93
+     - 4.60, 5.10
 
-Without the flag the burst_recovery row read 3.79 and 5.11 periods at tt and envelope_monotonic
-read 0.304 and 1.120 at codes 1 and 4.
+Without the flag (signoff sim at tt, on the rectifier before its legs followed the code) the
+burst_recovery row read 3.79 and 5.11 periods and envelope_monotonic read 0.304 and 1.120 at codes
+1 and 4.
 
 - Recovery takes 4 to 5 periods, not the ring-down's 3, because the hold keeps the servo's own
   shift under a large tone (the halves weigh about 12% apart, +90 pA at 1 nA and code 4), and the
   servo removes it after the hold with its corner.
 - At code 1 and 10 nA the core stops ringing. f2 and z2 fall to 0 V and bp carries a steady
   current of about -0.4 nA, which the envelope reads (0.44 nA against 0.39 nA at 3 nA at tt).
-- At code 31 CF1 does not run out within 10 nA and the flag stays idle. The rectifier's input
-  follower runs on the fixed irect leg there, its 3.3 nA class-A runs out at 10 nA, and the servo
-  goes to its clamp (-1.4 to -2.2 nA), so the ratio reads 0.96 to 1.01. These figures are from
-  that rectifier.
+- At code 31 CF1 does not run out within 10 nA (about 15 nA by hand), and the flag stays idle
+  there. With the rectifier's class-A legs following the code the ratio reads above 3 at code 31
+  at every corner. Stepped through 0.3 to 30 nA (scale = 3, at tt, outside the rows) the envelope
+  reads 0.16, 0.57, 2.07, 6.01 and 11.2 nA.
+- The servo weighs the halves of a tone unequally, more so above code 4, because the two nfet
+  followers that shift the pfet split's gates sit about 0.1 V apart and their body effect passes
+  only part of the gate difference (design review, V1). At code 31 and tt, 20 periods of 3 nA
+  move the null by 558 pA, and the envelope takes 41 periods of f0 to fall below 25 pA (burst
+  bench with after = 80). With the followers' bulk on their source the shift fell to about a
+  quarter, but the idle envelope at ff_hot and code 31 rose to 24.8 pA, so it was not kept.
 - At tt the overload bench takes 84, 60 and 112 s of CPU at codes 1, 4 and 31, and the burst
   bench 76 and 55 s at codes 1 and 4.
 
 Not covered
 -----------
 
-- A code change while running leaves int where it was while vref moves with code, so the servo
-  needs 4 to 12 ms to return to its null (review finding S1, not simulated).
+- A code change while running leaves int where it was while vref moves with code. From code 31
+  to code 1 at tt with no input, the envelope reads 770 pA 1 ms after the change, 47 pA after
+  5 ms and 14.7 pA after 10 ms, and the servo is within 5 pA of its null after 20.7 ms
+  (codechange bench of bench/crossings.toml, outside CI).
 - The wake is run from code 0 to code 4 only. The parked vref (0.670 V at tt) lies 25 mV below
   its running level at code 1 and 66 mV above it at code 31 (running levels from review finding
   S1), so a wake to those codes starts further from the null. It is not simulated.

@@ -1,6 +1,6 @@
 # pawl_biquad
 
-pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror, and a slow servo nulls the DC current into the rectifier, so that silence reads as the rectifier's small pedestal and not as the filter's offset. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws 98.6 nA at code 4 and tt. The filter core is drawn in Magic and every channel figure below is simulated on its extraction.
+pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction front end of an always-on keyword-spotting accelerator. It carries the two-CFTA current-mode biquad (Walde and Ahmad, "Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)", Figure 2) to SKY130 in weak inversion. A current input is filtered at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current for the accelerator's input mirror, and a slow servo nulls the DC current into the rectifier, so that silence reads as the rectifier's small pedestal and not as the filter's offset. The channel runs from 1.8 V (1.62 to 1.98 V, 0 to 70 C) and draws 100.4 nA at code 4 and tt (run C). The filter core is drawn in Magic and every channel figure below is simulated on its extraction.
 
 ```
    in (f1) ──►[CF1]── z1 ─┬─ C1 10 pF
@@ -19,65 +19,76 @@ pawl_biquad is one untrimmed band-pass channel of the analog feature-extraction 
                                  ──► vref, vcm, spare-output ties, rectifier and servo fixed legs (off at code 0)
 ```
 
-With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31. The servo's corner follows code up to code 4 and holds above (37, 116 and 101 Hz at codes 1, 4 and 31 at tt).
+With gm1 = gm2 = gm and C1 = C2 = C we have f0 = gm/(2πC) and Q = gm/G1, and in weak inversion gm = I_B/(2nV_T). Q is the tail ratio of OTA and gm_q (two vbp units against one). Every core current, the follower's class-A legs and aux amp included, is a copy of the one code-scaled current from the DAC, so the follower bandwidth follows f0 and Q holds from code 1 to 31. The servo's corner follows code up to code 4 and holds above.
 
 ## Results
 
-Figures from the run of `signoff run signoff/pawl_biquad.toml` on 2026-12-25 that ended SIGNOFF PASS (715 s on 8 cores), typed out of that run's spec/values.csv by scripts/results_table.py. The schematic column comes from `signoff sim signoff/pawl_biquad.toml` with every bench and `--schematic` on the same netlists (622 s), and the model column from the model bench of the same run, whose parameters come from block decks at each corner (doc/datasheet.md, Model). "extracted core" means that biquad_core is its Magic extraction (capacitance only) while bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads; the follower loop bench is a schematic row with loads taken from the extraction. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt. Where a row sweeps a code, the tt column gives one figure for each code.
+Run C is the run of .ci/run on a clean clone with shared/ beside it, at the commit that added the full-scale table (2026-12-25, 1040 s on 8 cores, rc 0). Its `signoff run signoff/pawl_biquad.toml` ended SIGNOFF PASS (29 of 29 rows, 2 of 2 faults), and the table is typed out of that run's spec/values.csv by `scripts/results_table.py --runs C`. The model column comes from the model bench of the same run, whose parameters come from block decks at each corner (doc/datasheet.md, Model). No `--schematic` run was made for this step, so the schematic column is empty. "extracted core" means that biquad_core is its Magic extraction (capacitance only) while bias_dac, rectifier, servo and overload are schematics with junction areas and estimated wire loads; the follower loop bench is a schematic row with loads taken from the extraction. tt is 1.8 V and 27 C, the corners are ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V, 70 C, low res and cap), and mismatch rows run fixed seeds at tt. Where a row sweeps a code, the tt column gives one figure for each code.
 
-| row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status |
-|---|---|---|---|---|---|---|---|
-| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | 929.8, 797.4 (ss_cold) | met |
-| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | 2.115, 2.185 (ff_hot) | met |
-| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) |  | met |
-| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) | 7.573, 7.41 (ss_cold) |  | met |
-| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) | 7.453 (tt sample 2) |  | met |
-| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) | -35.8, -34.74 (ss_cold) |  | met |
-| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) | -33.45 (tt sample 7) |  | met |
-| dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | met |
-| dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | unmet (stretch) |
-| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) | 59.08, 58.92 (ss_cold) |  | met |
-| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) | 98.61, 98.61 (tt) |  | met |
-| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) | 0.6365, 0.6365 (tt) |  | met |
-| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) | 18.42, 18.02 (ss_cold) |  | met |
-| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) | 1.007, 1.007 (ss_cold) |  | met (stretch) |
-| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) | 12.1, 16.12 (ss_cold) |  | met |
-| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) | 0.001204, 0.02074 (ss_cold) |  | met |
-| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) | 2.05, 2.104 (ff_hot) |  | met |
-| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) | 2.157, 2.263 (ff_hot) |  | met |
-| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) | 2.191, 2.316 (ff_hot) |  | met |
-| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) | 12.01, 12.01, 17.53 (ff_hot code=31) |  | met |
-| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) | 14.37 (tt code=31 sample 8) |  | met |
-| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) | 63.91, 65.63, 74.79 (ff_hot code=31) |  | met |
-| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) | 73.42 (tt code=31 sample 5) |  | met |
-| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) | 85.31, 76.32, 76.05, 74.76 (ff_hot code=4) |  | met |
+| row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status | run |
+|---|---|---|---|---|---|---|---|---|
+| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.1 | 797.2 (ss_cold) |  | 929.1, 796.7 (ss_cold) | met | C |
+| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.107 | 2.181 (ff_hot) |  | 2.111, 2.181 (ff_hot) | met | C |
+| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) |  |  | met | C |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.566 | 7.405 (ss_cold) |  |  | met | C |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.495 (tt sample 4) |  |  | met | C |
+| thd | ≤ -30 dB | extracted core | -35.43 | -34.4 (ss_cold) |  |  | met | C |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.84 (tt sample 8) |  |  | met | C |
+| dynamic_range | ≥ 36 dB | extracted core | 40.11 | 39.22 (ff_hot) |  | 40.08, 39.2 (ff_hot) | met | C |
+| dynamic_range_stretch | ≥ 42 dB | extracted core | 40.11 | 39.22 (ff_hot) |  | 40.08, 39.2 (ff_hot) | unmet (stretch) | C |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  |  | met | C |
+| supply_current | ≤ 140 nA | extracted core | 100.4 | 100.4 (tt) |  |  | met | C |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6446 | 0.6446 (tt) |  |  | met | C |
+| channel_rejection | ≥ 12 dB | extracted core | 19.09 | 18.58 (ss_cold) |  |  | met | C |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.004 | 1.005 (ss_cold) |  |  | met (stretch) | C |
+| startup | ≤ 20 ms | extracted core | 14.27 | 17.66 (ss_cold) |  |  | met | C |
+| model_f0 | ≤ 5 % | model | 0.1008 | 0.5327 (ff_hot) |  |  | met | C |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.091 | 2.156 (ff_hot) |  |  | met | C |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.189 | 2.294 (ff_hot) |  |  | met | C |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.223 | 2.36 (ff_hot) |  |  | met | C |
+| idle_envelope | ≤ 25 pA | extracted core | 12, 11.99 | 18.79 (ff_hot code=31) |  |  | met | C |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 14.09 (tt code=4 sample 9) |  |  | met | C |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.8, 59.01 | 57.72 (ss_cold code=31) |  |  | met | C |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 54.52 (tt code=31 sample 10) |  |  | met | C |
+| servo_pm | ≥ 50 deg | extracted core | 85.16, 75.86, 76.97 | 74.36 (ff_hot code=4) |  |  | met | C |
+| thd_code31 | ≤ -30 dB | extracted core | -33.78 | -33.61 (ss_cold code=31 ipk=7.75n) |  |  | met | C |
+| rectifier_pm | ≥ 50 deg | extracted core | 63.63, 63.44, 78.69 | 63.07 (ff_hot code=4) |  |  | met | C |
+| idle_code0 | ≤ 5 pA | extracted core | 6.678e-07 | 0.0001528 (ff_hot) |  |  | met | C |
+| supply_code0 | ≤ 3 nA | extracted core | 0.5609 | 1.087 (ff_hot) |  |  | met | C |
+| wake | ≤ 20 ms | extracted core | 7.848 | 9.478 (ss_cold) |  |  | met | C |
+| envelope_monotonic | ≥ 1 | extracted core | 1.103, 1.121, 3.154 | 1.087 (ss_cold code=1) |  |  | met | C |
+| burst_recovery | ≤ 10 periods | extracted core | 4.142, 4.347 | 5.096 (ff_hot code=4) |  |  | met | C |
 
-The model (python/pawl/model.py) predicts f0 at code 4 within 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot of the extracted transistors, and over all 31 codes within 1.7% in f0 (code 1 at ff_hot) and 0.56% in Q, from `make sweep` at each corner (doc/sweep_tt.csv, doc/sweep_ss_cold.csv, doc/sweep_ff_hot.csv). Rows from q_code1 down are the project's own. The same run read 1.018 nA peak reaching the input for a 1 nA source and 0.98 mV of ripple on vcm at tt. biquad_core alone (signoff/biquad_core.toml) ended SIGNOFF PASS: DRC, LVS, core_q (2.100, 2.043, 2.168) and its planted fault. Open items, with their reasons, are in signoff/pending.
+Rows from q_code1 down are the project's own. The same run read 1.018 nA peak reaching the input for a 1 nA source and 0.98 mV of ripple on vcm at tt. biquad_core alone (signoff/biquad_core.toml) ended SIGNOFF PASS in run C: DRC, LVS, core_q (2.100, 2.043, 2.168 at tt, ss_cold, ff_hot) and its planted fault. signoff/channel_crossings.toml holds the two crossings where the rectifier's input follower once oscillated (the MIM low, 0 C, 1.62 V, with ss and with ff transistors) and ended SIGNOFF PASS in run C: envelope 0.657 nA at both, rectifier ratio 1.005 and 1.006, follower margin 60.2 and 61.6 degrees. Open items, with their reasons, are in signoff/pending.
 
-f0 on the extraction reads 5.4% below the schematic (931 against 984 Hz at tt), mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below, although the capacitor's own plate lies between them (design failures, Layout). No row fails from it.
+The model predicts f0 at code 4 within 0.10% at tt and 0.53% at ff_hot of the extracted transistors (run C), and over all 31 codes at tt within 0.28% in f0 and 0.54% in Q (`make sweep` in run C, doc/sweep_tt.csv). The tables at ss_cold and ff_hot (doc/sweep_ss_cold.csv, doc/sweep_ff_hot.csv) are from the netlists before this step and were not run again.
 
-The crossings of the ranges and the code-1 run over the seeds are recorded in doc/crossings.rst, with every row met at each crossing.
+f0 on the extraction reads about 5% below the schematic (earlier runs: 931 against 984 Hz at tt), mainly because Magic counts the metal4 over each MIM plate as capacitance to the metal3 below, although the capacitor's own plate lies between them (design failures, Layout). No row fails from it.
 
-The overload rows envelope_monotonic and burst_recovery came after that run. Their figures from `signoff sim` on the same netlists are in doc/servo.rst (Overload hold). envelope_monotonic at code 31 is open in signoff/pending, because the rectifier's class-A runs out there before the core does.
+The crossings of the ranges are recorded in doc/crossings.rst, with every row met at each crossing in the run of this step. The code-1 run over the seeds there is from the netlists before this step.
 
 ### Input full scale
 
-The input peak at f0 for -30 dB THD of the current into the rectifier, at tt, from `make fullscale` (doc/fullscale_tt.csv):
+The input peak at f0 for -30 dB THD of the current into the rectifier, at tt, from `make fullscale` on 2026-12-25 (doc/fullscale_tt.csv, every code's THD against input peak):
 
 | code | f0 | input peak for -30 dB THD |
 |---|---|---|
 | 1 | 250 Hz | 0.37 nA |
+| 2 | 500 Hz | 0.73 nA |
 | 4 | 1 kHz | 1.42 nA |
-| 16 | 4 kHz | 2.2 nA |
-| 31 | 7.75 kHz | 0.10 nA (-30.0 dB at 0.1 nA, the lowest level run) |
+| 8 | 2 kHz | 2.84 nA |
+| 16 | 4 kHz | 5.47 nA |
+| 24 | 6 kHz | 7.92 nA |
+| 31 | 7.75 kHz | 10.0 nA |
 
-Full scale scales with the tails up to code 16. Above that the rectifier's input follower no longer holds bp through the crossover, and the capacitance on bp turns the glitch into odd harmonics. The servo's output adds about 20 fF there, and at code 31 the THD reads -27.9 dB at 0.45 nA with its output held off bp and -22.7 dB with it (doc/servo.rst, Ripple). No row binds at code 31, and the thd row at code 4 reads -35.5 dB.
+Full scale follows the tails, about 0.35 nA a code step. Up to code 4 the core's first follower runs out first (its class-A sink is one unit of the code-scaled line). Above code 5 the rectifier's class-A legs carry three times the excess of code × Iu/5 over the fixed unit, so the rectifier no longer limits, and the row thd_code31 holds 7.75 nA at code 31 at every corner.
 
 ### Limits of use
 
-- The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (review finding S1, a hand figure).
-- At code 0 the channel parks. env is pulled to vss, the servo's integrator is held at vref, and the channel draws 0.55 nA at tt, 0.47 nA at ss_cold and 1.07 nA at ff_hot without the reference. After the code returns to 4 it settles in 7.6, 8.6 and 9.1 ms (wake bench after a 300 ms park, from `signoff sim`, not yet from a sign-off run). The servo's design note (Code 0) gives the details.
-- Above about 0.47 nA at code 1 and 1.9 nA at code 4 the core's first follower runs out, and the servo is held until about three 2Q/ω0 after the input has fallen below that. After a loud burst the envelope returns below 25 pA within 4 to 5 periods of f0. At code 1 and 10 nA the core stops ringing and bp carries a steady current of about -0.4 nA, which the envelope reads.
+- The code is static. After a change from code 31 to code 1 while running, with no input, the envelope reads 770 pA 1 ms after the change, 47 pA after 5 ms and 14.7 pA after 10 ms, and the servo is back within 5 pA of its null after 20.7 ms (codechange bench of bench/crossings.toml at tt, outside CI).
+- At code 0 the channel parks. env is pulled to vss, the servo's integrator is held at vref, the ties and irect are off, and the channel's own supply falls to about 1 nA at ff_hot. The reference current still flows, so a bank must gate a parked channel's share. After the code returns to 4 the channel settles within the startup limit (row wake). The servo's design note (Code 0) gives the details. A wake to codes other than 4 is not simulated.
+- Above about 0.47 nA at code 1 and 1.9 nA at code 4 the core's first follower runs out, and the overload flag holds the servo from a quarter period after the trip until about three 2Q/ω0 after the last one. After a loud burst the envelope returns below 25 pA within 4 to 6 periods of f0 at codes 1 and 4 (row burst_recovery). At code 1 and 10 nA the core stops ringing and bp carries a steady current of about -0.4 nA, which the envelope reads.
+- The servo weighs the two halves of a tone unequally, more so above code 4 (design review, V1), so a loud tone moves its null. At code 31 and tt, 20 periods of 3 nA move it by 558 pA, and the envelope takes 41 periods of f0 (6.1 ms) to fall below 25 pA (burst bench at code 31 with 80 periods after the burst, outside the rows). The envelope still rises with the input: stepping code 31 through 0.3, 0.9, 3, 9 and 30 nA reads 0.16, 0.57, 2.07, 6.01 and 11.2 nA (overload bench with scale = 3 at tt, outside the rows).
 
 ## Layout
 
@@ -136,7 +147,7 @@ The bench reference is Iref0·(T + 273.15)/300.15. Iref0 was sized at tt with th
 ## Use
 
 - `make typ` runs the ac and channel benches at tt and prints f0, Q and the envelope.
-- `make check` runs the tests of the measurement code and the model, `signoff run` on every configuration in signoff/, prints signoff/pending, and then runs the sweep at tt. It fails on SIGNOFF FAIL or ERROR, or when the sweep cannot run. CI calls it. On 8 cores .ci/run took 574 s on a clean clone on 2026-12-25, SIGNOFF PASS on both configurations.
+- `make check` runs the tests of the measurement code and the model, `signoff run` on every configuration in signoff/, prints signoff/pending, and then runs the sweep at tt. It fails on SIGNOFF FAIL or ERROR, or when the sweep cannot run. CI calls it. On 8 cores .ci/run took 1040 s on a clean clone on 2026-12-25 (run C), SIGNOFF PASS on all three configurations.
 - `make layout` draws the core in Magic and writes build/layout/biquad_core.gds. `make typ`, `make check` and the runs below build it first.
 - `make crossings` and `make code1` run the benches at the crossings of the ranges (the channel, thd and rectifier_loop benches among them) and the channel at code 1 over the seeds (doc/crossings.rst), outside CI. The crossings where the rectifier's follower once oscillated are kept in CI as signoff/channel_crossings.toml.
 - `make sweep` runs the channel's .ac at all 31 codes on the extracted core beside the model at the same corner and writes doc/sweep_tt.csv. `make sweep CORNER=ss_cold` and `CORNER=ff_hot` write the other corners' tables, outside CI. A code where the two differ by more than 5% in f0 or 10% in Q is printed, and the datasheet gives its cause.

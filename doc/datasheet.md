@@ -1,6 +1,6 @@
 # pawl_biquad datasheet
 
-pawl_biquad is one band-pass channel of an analog feature-extraction front end for an always-on keyword-spotting accelerator, in SKY130 at transistor level. A current input is filtered by a current-mode biquad at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current, and an offset servo nulls the DC current into the rectifier. The channel is untrimmed, draws 98.6 nA at code 4 from 1.8 V, and its filter core is drawn in Magic (51,321 µm²). It is meant to be repeated sixteen times in a bank that shares one bias mirror.
+pawl_biquad is one band-pass channel of an analog feature-extraction front end for an always-on keyword-spotting accelerator, in SKY130 at transistor level. A current input is filtered by a current-mode biquad at f0 = code × 250 Hz with Q = 2, a class-AB current-mirror rectifier turns the band-pass current into an envelope current, and an offset servo nulls the DC current into the rectifier. The channel is untrimmed, draws 100.4 nA at code 4 from 1.8 V (run C), and its filter core is drawn in Magic (51,321 µm²). It is meant to be repeated sixteen times in a bank that shares one bias mirror.
 
 The filter is the two-CFTA biquad of Walde and Ahmad ("Realization of a New Current Mode Second-Order Biquad Using Two Current Follower Transconductance Amplifiers (CFTAs)"), with two grounded capacitors and a grounded conductance, so that
 
@@ -38,38 +38,45 @@ Iref0 was sized once at tt on the schematic so that code 4 gives 1 kHz, and then
 
 ## Results
 
-All rows are at code 4 unless a code is named. The channel figures come from `signoff run signoff/pawl_biquad.toml` on 2026-12-25 (run S, SIGNOFF PASS, 715 s on 8 cores), in which biquad_core is its Magic extraction (capacitance only) and bias_dac, rectifier and servo are schematics with junction areas and estimated wire loads. The schematic column comes from `signoff sim signoff/pawl_biquad.toml` with every bench and `--schematic` on the same day (run T, 622 s), in which every cell is its schematic with estimated wire loads. The model column is the model bench of run S at each corner, whose parameters come from block decks and never from the channel. Mismatch rows run 20 fixed seeds at tt. The table is typed out by `scripts/results_table.py --runs S T`.
+All rows are at code 4 unless a code is named. The channel figures come from run C, the run of .ci/run on a clean clone on 2026-12-25 whose `signoff run signoff/pawl_biquad.toml` ended SIGNOFF PASS, in which biquad_core is its Magic extraction (capacitance only) and bias_dac, rectifier, servo and overload are schematics with junction areas and estimated wire loads. No `--schematic` run was made for these netlists, so the schematic column is empty. The model column is the model bench of run C at each corner, whose parameters come from block decks and never from the channel. Mismatch rows run 20 fixed seeds at tt. The table is typed out by `scripts/results_table.py --runs C`.
 
 | row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status | run |
 |---|---|---|---|---|---|---|---|---|
-| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.7 | 798 (ss_cold) | 984.1, 838.5 (ss_cold) | 929.8, 797.4 (ss_cold) | met | S, T |
-| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.111 | 2.185 (ff_hot) | 2.071, 2.134 (ff_hot) | 2.115, 2.185 (ff_hot) | met | S, T |
-| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) | 2.309 (tt sample 13) |  | met | S, T |
-| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.565 | 7.404 (ss_cold) | 7.573, 7.41 (ss_cold) |  | met | S, T |
-| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.453 (tt sample 17) | 7.453 (tt sample 2) |  | met | S, T |
-| thd | ≤ -30 dB | extracted core | -35.46 | -34.42 (ss_cold) | -35.8, -34.74 (ss_cold) |  | met | S, T |
-| thd_mismatch | ≤ -30 dB | extracted core |  | -32.05 (tt sample 8) | -33.45 (tt sample 7) |  | met | S, T |
-| dynamic_range | ≥ 36 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | met | S, T |
-| dynamic_range_stretch | ≥ 42 dB | extracted core | 39.93 | 39.07 (ff_hot) | 39.7, 38.81 (ff_hot) | 39.92, 39.07 (ff_hot) | unmet (stretch) | S, T |
-| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) | 59.08, 58.92 (ss_cold) |  | met | S, T |
-| supply_current | ≤ 140 nA | extracted core | 98.62 | 98.62 (tt) | 98.61, 98.61 (tt) |  | met | S, T |
-| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6459 | 0.6459 (tt) | 0.6365, 0.6365 (tt) |  | met | S, T |
-| channel_rejection | ≥ 12 dB | extracted core | 18.46 | 18.06 (ss_cold) | 18.42, 18.02 (ss_cold) |  | met | S, T |
-| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.008 | 1.008 (ff_hot) | 1.007, 1.007 (ss_cold) |  | met (stretch) | S, T |
-| startup | ≤ 20 ms | extracted core | 13.67 | 17.04 (ss_cold) | 12.1, 16.12 (ss_cold) |  | met | S, T |
-| model_f0 | ≤ 5 % | model | 0.09732 | 0.5234 (ff_hot) | 0.001204, 0.02074 (ss_cold) |  | met | S, T |
-| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.09 | 2.156 (ff_hot) | 2.05, 2.104 (ff_hot) |  | met | S, T |
-| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.186 | 2.294 (ff_hot) | 2.157, 2.263 (ff_hot) |  | met | S, T |
-| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.217 | 2.352 (ff_hot) | 2.191, 2.316 (ff_hot) |  | met | S, T |
-| idle_envelope | ≤ 25 pA | extracted core | 12.01, 12.01 | 17.53 (ff_hot code=31) | 12.01, 12.01, 17.53 (ff_hot code=31) |  | met | S, T |
-| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 13.71 (tt code=31 sample 20) | 14.37 (tt code=31 sample 8) |  | met | S, T |
-| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.98, 63.88 | 75.58 (ff_hot code=31) | 63.91, 65.63, 74.79 (ff_hot code=31) |  | met | S, T |
-| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 69.43 (tt code=31 sample 6) | 73.42 (tt code=31 sample 5) |  | met | S, T |
-| servo_pm | ≥ 50 deg | extracted core | 85.31, 76.32, 76.05 | 74.76 (ff_hot code=4) | 85.31, 76.32, 76.05, 74.76 (ff_hot code=4) |  | met | S, T |
+| f0 | ≥ 750 and ≤ 1250 Hz | extracted core | 930.1 | 797.2 (ss_cold) |  | 929.1, 796.7 (ss_cold) | met | C |
+| q | ≥ 1.7 and ≤ 2.4 | extracted core | 2.107 | 2.181 (ff_hot) |  | 2.111, 2.181 (ff_hot) | met | C |
+| q_mismatch | ≥ 1.7 and ≤ 2.4 | extracted core |  | 2.302 (tt sample 18) |  |  | met | C |
+| f0_ratio | ≥ 7 and ≤ 9 | extracted core | 7.566 | 7.405 (ss_cold) |  |  | met | C |
+| f0_ratio_mismatch | ≥ 7 and ≤ 9 | extracted core |  | 7.495 (tt sample 4) |  |  | met | C |
+| thd | ≤ -30 dB | extracted core | -35.43 | -34.4 (ss_cold) |  |  | met | C |
+| thd_mismatch | ≤ -30 dB | extracted core |  | -32.84 (tt sample 8) |  |  | met | C |
+| dynamic_range | ≥ 36 dB | extracted core | 40.11 | 39.22 (ff_hot) |  | 40.08, 39.2 (ff_hot) | met | C |
+| dynamic_range_stretch | ≥ 42 dB | extracted core | 40.11 | 39.22 (ff_hot) |  | 40.08, 39.2 (ff_hot) | unmet (stretch) | C |
+| follower_pm | ≥ 50 deg | schematic | 59.08 | 58.92 (ss_cold) |  |  | met | C |
+| supply_current | ≤ 140 nA | extracted core | 100.4 | 100.4 (tt) |  |  | met | C |
+| channel_typ | ≥ 0.48 and ≤ 0.8 nA | extracted core | 0.6446 | 0.6446 (tt) |  |  | met | C |
+| channel_rejection | ≥ 12 dB | extracted core | 19.09 | 18.58 (ss_cold) |  |  | met | C |
+| rectifier_stretch | ≥ 0.85 and ≤ 1.15 | extracted core | 1.004 | 1.005 (ss_cold) |  |  | met (stretch) | C |
+| startup | ≤ 20 ms | extracted core | 14.27 | 17.66 (ss_cold) |  |  | met | C |
+| model_f0 | ≤ 5 % | model | 0.1008 | 0.5327 (ff_hot) |  |  | met | C |
+| q_code1 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.091 | 2.156 (ff_hot) |  |  | met | C |
+| q_code16 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.189 | 2.294 (ff_hot) |  |  | met | C |
+| q_code31 | ≥ 1.7 and ≤ 2.4 | extracted core | 2.223 | 2.36 (ff_hot) |  |  | met | C |
+| idle_envelope | ≤ 25 pA | extracted core | 12, 11.99 | 18.79 (ff_hot code=31) |  |  | met | C |
+| idle_envelope_mismatch | ≤ 25 pA | extracted core |  | 14.09 (tt code=4 sample 9) |  |  | met | C |
+| small_step | ≥ 50.96 and ≤ 76.44 pA | extracted core | 64.8, 59.01 | 57.72 (ss_cold code=31) |  |  | met | C |
+| small_step_mismatch | ≥ 50.96 and ≤ 76.44 pA | extracted core |  | 54.52 (tt code=31 sample 10) |  |  | met | C |
+| servo_pm | ≥ 50 deg | extracted core | 85.16, 75.86, 76.97 | 74.36 (ff_hot code=4) |  |  | met | C |
+| thd_code31 | ≤ -30 dB | extracted core | -33.78 | -33.61 (ss_cold code=31 ipk=7.75n) |  |  | met | C |
+| rectifier_pm | ≥ 50 deg | extracted core | 63.63, 63.44, 78.69 | 63.07 (ff_hot code=4) |  |  | met | C |
+| idle_code0 | ≤ 5 pA | extracted core | 6.678e-07 | 0.0001528 (ff_hot) |  |  | met | C |
+| supply_code0 | ≤ 3 nA | extracted core | 0.5609 | 1.087 (ff_hot) |  |  | met | C |
+| wake | ≤ 20 ms | extracted core | 7.848 | 9.478 (ss_cold) |  |  | met | C |
+| envelope_monotonic | ≥ 1 | extracted core | 1.103, 1.121, 3.154 | 1.087 (ss_cold code=1) |  |  | met | C |
+| burst_recovery | ≤ 10 periods | extracted core | 4.142, 4.347 | 5.096 (ff_hot code=4) |  |  | met | C |
 
-The stretch row for 42 dB of dynamic range is unmet (39.1 dB at ff_hot). gm_q's output sink, its turnarounds and the diode loads lead the noise, and the rectifier holds its input, so all of their noise current reaches it. A stretch row gates nothing, and the row stays on the pending list with this figure.
+The stretch row for 42 dB of dynamic range is unmet (39.2 dB at ff_hot). gm_q's output sink, its turnarounds and the diode loads lead the noise, and the rectifier holds its input, so all of their noise current reaches it. A stretch row gates nothing, and the row stays on the pending list with this figure.
 
-biquad_core alone passes `signoff run signoff/biquad_core.toml` (SIGNOFF PASS on 2026-12-25): DRC with the kit's KLayout deck and Magic's rules, LVS against spice/biquad_core.spice, and core_q at 2.100 (tt), 2.043 (ss_cold) and 2.168 (ff_hot).
+biquad_core alone passes `signoff run signoff/biquad_core.toml` in run C: DRC with the kit's KLayout deck and Magic's rules, LVS against spice/biquad_core.spice, and core_q at 2.100 (tt), 2.043 (ss_cold) and 2.168 (ff_hot). signoff/channel_crossings.toml passes in run C at the two crossings where the rectifier's input follower once oscillated (envelope 0.657 nA, rectifier ratio 1.005 and 1.006, margin 60.2 and 61.6 degrees).
 
 ## Tuning and Q
 
@@ -89,7 +96,7 @@ No code differs by more than 5% in f0 or 10% in Q. The largest error is at code 
 
 ![envelope against input](envelope.png)
 
-The envelope at f0 is 0.646 nA for a 1 nA peak at tt, against 2/π = 0.637 nA, and the rectifier's mean output is 1.008 of 2/π of the peak of its input current at the worst corner. With no input the envelope is the class-AB pedestal with the servo's residual, at most 17.5 pA over the corners (ff_hot, code 31) and 13.7 pA over the seeds. A step from a 0.1 to a 0.2 nA tone reads 62.6 to 75.6 pA over the corners and 59.1 to 69.4 pA over the seeds, against 63.7 pA for an ideal full-wave rectifier.
+The envelope at f0 is 0.645 nA for a 1 nA peak at tt, against 2/π = 0.637 nA, and the rectifier's mean output is 1.005 of 2/π of the peak of its input current at the worst corner. With no input the envelope is the class-AB pedestal with the servo's residual, at most 18.8 pA over the corners (ff_hot, code 31) and 14.1 pA over the seeds. A step from a 0.1 to a 0.2 nA tone reads 57.7 to 67.3 pA over the corners and 54.5 to 71.4 pA over the seeds, against 63.7 pA for an ideal full-wave rectifier (run C). The step at code 31 reads about 59 pA at tt against 64 pA before the rectifier's legs followed the code, because the crossover node fol carries about 27 fF against 21 fF before, mostly the drain of the excess source's cascode (a diagnostic .ac of the channel at tt, not kept as a bench).
 
 The model's envelope is the rectifier's block bench (envelope against peak and frequency, pedestal included) driven by the model's band-pass gain. From 0.05 to 1 nA it is within 7% of the transistors at codes 4 and 31 (run of `make datasheet` on 2026-12-25). Above that the filter itself compresses, which the model leaves out, and at 2 nA it reads 13% high at code 4. At code 31 the transistors' envelope rises faster than the input above 1.5 nA (1.66 nA at a 2 nA peak and 2.82 nA at 3 nA), far above that code's full scale.
 
@@ -97,22 +104,25 @@ The model's envelope is the rectifier's block bench (envelope against peak and f
 
 ![output noise](noise.png)
 
-The output noise is integrated from 100 Hz to 20 kHz and referred to the input by the peak band-pass gain. The dynamic range against a 1 nA peak is 39.9 dB at tt and 39.1 dB at ff_hot on the extracted core, and the model predicts 39.9 and 39.1 dB from the blocks' noise densities.
+The output noise is integrated from 100 Hz to 20 kHz and referred to the input by the peak band-pass gain. The dynamic range against a 1 nA peak is 40.1 dB at tt and 39.2 dB at ff_hot on the extracted core, and the model predicts 40.1 and 39.2 dB (run C) from the blocks' noise densities.
 
 ## Input full scale
 
 ![full scale against code](fullscale.png)
 
-The input peak at f0 for -30 dB THD of the current into the rectifier, from `make fullscale` at tt (doc/fullscale_tt.csv):
+The input peak at f0 for -30 dB THD of the current into the rectifier, from `make fullscale` at tt on 2026-12-25 (doc/fullscale_tt.csv). The plot above was drawn from the table before the rectifier's legs followed the code and has not been drawn again.
 
 | code | f0 | input peak for -30 dB THD |
 | --- | --- | --- |
 | 1 | 250 Hz | 0.37 nA |
+| 2 | 500 Hz | 0.73 nA |
 | 4 | 1 kHz | 1.42 nA |
-| 16 | 4 kHz | 2.2 nA |
-| 31 | 7.75 kHz | 0.10 nA |
+| 8 | 2 kHz | 2.84 nA |
+| 16 | 4 kHz | 5.47 nA |
+| 24 | 6 kHz | 7.92 nA |
+| 31 | 7.75 kHz | 10.0 nA |
 
-Full scale follows the tails up to code 16. At code 31 the rectifier's input follower no longer holds bp through the crossover, and the capacitance on bp turns the glitch into odd harmonics. The model counts the tanh of each pair and the rectifier's class-A limit, but neither the crossover nor the compression of the followers and mirrors. It reads 0.49, 1.92 and 3.50 nA at codes 1, 4 and 16, 30 to 60% above the transistors, and 3.48 nA at code 31. From about code 8 up its curve is set by the rectifier's class-A limit of 3.3 nA. Its full scale is therefore an upper bound, and the THD row is held on transistors.
+Full scale follows the tails, about 0.35 nA a code step. Up to code 4 the core's first follower runs out first. Above code 5 the rectifier's class-A legs carry three times the excess of code × Iu/5 over the fixed unit, so the rectifier no longer limits (it capped full scale at 0.10 nA at code 31 with its fixed 3.3 nA legs), and the own row thd_code31 holds 7.75 nA at code 31 at every corner. The model counts the tanh of each pair and the rectifier's class-A limit, but neither the crossover nor the compression of the followers and mirrors, and its rectifier deck runs at code 4, so it applies the 3.3 nA limit of code 4 at every code. Its full scale is therefore no guide above code 8, and the THD rows are held on transistors.
 
 ## Layout
 
@@ -129,6 +139,9 @@ The core holds both CFTAs, gm_q, the bias-line references, C1, C2 and the lead c
 - A 1.41 pF lead capacitor from z1 to f2 cancels the lag of the OTAs' mirrors, which sit at 20 to 30 f0 because of the gate area needed for matching. It adds gm2 Cff to the damping term.
 - The rectifier has a regulated current follower at its input. Without it the class-AB input jumped 0.3 V at each zero crossing, and the charge on bp's capacitance broke the THD limit.
 - An offset servo senses the signed current at the rectifier's class-AB stage and integrates it on 1.2 pF into a push-pull correction at bp. Its corner follows code up to code 4 and holds above (37, 116 and 101 Hz at codes 1, 4 and 31 at tt), so that mismatch offset of the filter reads as no envelope.
+- Above code 5 the rectifier's class-A legs carry three times the excess of a code-scaled current over the fixed leg, so the input full scale follows the tails to code 31. Its aux input device is small (10 µm²) to keep the follower loop's second pole on bp high.
+- A decode of code 0 parks the channel: the fixed legs are opened, the servo's integrator is held at vref and env is pulled to vss.
+- An overload flag, a small replica of the first follower's aux input on f1, holds the servo while the first follower has run out and for about three 2Q/ω0 after, so a louder sound never reads softer.
 
 ## Model
 
@@ -154,7 +167,7 @@ The model bench (`python3 python/pawl/model_bench.py`, bench model of signoff/pa
 | bench/blocks/servo.sp | the servo's loop gain, the share of bp's current that reaches the rectifier, and their noise |
 | bench/blocks/rectifier_envelope.sp | the envelope against input peak and frequency, and the class-A limit |
 
-C1, C2, Cff and the wiring are read from the netlist that the channel runs, so the drawn core enters as its extraction. The bench prints f0_model_hz, q_model and f0_error_pct for the row model_f0, and fails when a deck fails or a figure is missing. f0_error_pct reads 0.10% at tt, 0.07% at ss_cold and 0.52% at ff_hot in run S, and at most 0.02% with every cell a schematic in run T.
+C1, C2, Cff and the wiring are read from the netlist that the channel runs, so the drawn core enters as its extraction. The bench prints f0_model_hz, q_model and f0_error_pct for the row model_f0, and fails when a deck fails or a figure is missing. f0_error_pct reads 0.10% at tt, 0.07% at ss_cold and 0.53% at ff_hot in run C.
 
 The model leaves out the compression of the fundamental, the rectifier's crossover and the followers' class-A limits, so its THD and full scale are optimistic and its envelope holds only below about 1.5 nA.
 
@@ -162,6 +175,7 @@ The planted fault tests/faults/gm_q_tail_from_ota_units.patch gives gm_q's tail 
 
 ## Limits of use
 
-- The code is static. After a code change while running, the servo needs 4 to 12 ms to return to its null, and the envelope reads high meanwhile (a hand figure).
-- At code 0 the channel parks with env pulled to vss and draws at most 1.07 nA without the reference (ff_hot). It settles within 9.1 ms after the code returns to 4 (README, Limits of use).
-- Above code 16 the input full scale falls, to 0.10 nA at code 31.
+- The code is static. After a change from code 31 to code 1 with no input, the envelope reads 770 pA 1 ms after the change, 47 pA after 5 ms and 14.7 pA after 10 ms, and the servo is back within 5 pA of its null after 20.7 ms (codechange bench at tt, outside CI).
+- At code 0 the channel parks with env pulled to vss, and its own supply falls to about 1 nA (row supply_code0). The reference current still flows. After the code returns to 4 it settles within the startup limit (row wake). A wake to other codes is not simulated.
+- Loud input at codes 1 and 4 runs the core's first follower out, and the overload flag holds the servo, so the envelope rises with the input (row envelope_monotonic) and returns to silence within 4 to 6 periods of f0 after a burst (row burst_recovery).
+- At the upper codes a loud tone moves the servo's null, because the servo weighs the halves of a tone unequally. At code 31 and tt, 20 periods of 3 nA leave the envelope above 25 pA for 41 periods of f0 (6.1 ms, burst bench outside the rows).
