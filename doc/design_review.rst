@@ -236,8 +236,8 @@ planned.
        added units. The aux input is 10 µm². The aux amp stays on the fixed leg, because its
        scaled current left the common-gate device no drain voltage at ff, 1.62 V and 70 C
        (design failures, Whole code range).
-     - own row thd_code31 at every corner (-34.1 dB at tt). `make fullscale` at codes 1, 2, 4,
-       8, 16, 24 and 31 (doc/fullscale_tt.csv).
+     - own row thd_code31 at every corner (-33.8 dB at tt, -33.6 dB at ss_cold in run C of the
+       README). `make fullscale` at codes 1, 2, 4, 8, 16, 24 and 31 (doc/fullscale_tt.csv).
    * - R19
      - Code 0, 40 ms transient: idle envelope 56.9 pA at ff_hot, 12.9 pA at tt, and 16.6 nA of
        supply at tt without the reference.
@@ -274,7 +274,7 @@ planned.
      - a stability row was missing
      - A loop bench of the follower in the channel, opened between its aux amp and the
        common-gate device, with bp's real load.
-     - own row rectifier_pm at codes 1, 4 and 31 at every corner (64.9 to 67.1 degrees)
+     - own row rectifier_pm at codes 1, 4 and 31 at every corner (63.1 to 78.7 degrees in run C)
    * - R24
      - Crossings with the MIM low, 0 C and 1.62 V (ss and ff), 1 nA at f0. The envelope read 0.80
        and 0.84 nA and the rectifier ratio 1.23 and 1.30, from an oscillation near 20 kHz.
