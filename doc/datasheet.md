@@ -34,6 +34,8 @@ With C1 = C2 = 10 pF and gm1 = gm2 = gm this is f0 = gm / 2πC and Q = gm / G1. 
 | envelope load | diode-connected nfet_01v8, W = 2 µm, L = 2 µm |
 | corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance), ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance) |
 
+The supply current without the reference at tt is 0.56 nA at code 0 (wake bench, run C), 37.8 nA at code 1, 100.4 nA at code 4 and 677 nA at code 31 (supply bench at each code through `signoff sim`, on the netlists of run C).
+
 Iref0 was sized once at tt on the schematic so that code 4 gives 1 kHz, and then kept fixed. The extracted core reads 931 Hz at tt, which is inside the ±25% of the f0 row (see Layout).
 
 ## Results
