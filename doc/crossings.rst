@@ -14,6 +14,8 @@ the drawn core extracted. The servo_pm column comes from a second run of the ser
 the eight crossings after its operating point was given a start near vref (see below). Every row
 is met at every crossing. The code-1 run over the seeds was not run again for this step, so its
 figures further below are from the netlists before it.
+The wake, overload and burst benches of this step are not in this run, so their rows are shown
+at the three sign-off corners only.
 
 Crossings
 ---------
