@@ -329,8 +329,8 @@ The code-scaled rectifier legs, the park at code 0 and the overload flag changed
 architecture, so before the sign-off run of this step one reviewer who had no part in them read
 the specification, the plan, the as-built netlists and the design notes, and confirmed each case
 with short runs at tt (and ff_hot where named). The rectifier's change had already been run at the
-corners and crossings while the oscillation was found, and the helpers had run the park and the
-flag at the three corners. No seeded run was made for the review.
+corners and crossings while the oscillation was found, and the park and the flag had been run
+at the three corners. No seeded run was made for the review.
 
 .. list-table::
    :header-rows: 1
