@@ -4,22 +4,7 @@
 .option gmin=1e-15
 
 * CODE PINS
-* each pin driven from vdd or vss through 10 kOhm
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-.param bit4={floor(code/16)-2*floor(code/32)}
-vcode0 drive0 vss {vdd*bit0}
-vcode1 drive1 vss {vdd*bit1}
-vcode2 drive2 vss {vdd*bit2}
-vcode3 drive3 vss {vdd*bit3}
-vcode4 drive4 vss {vdd*bit4}
-rcode0 drive0 code0 10k
-rcode1 drive1 code1 10k
-rcode2 drive2 code2 10k
-rcode3 drive3 code3 10k
-rcode4 drive4 code4 10k
+.include code_pins.spice
 
 * PTAT REFERENCE
 * The last factor only lets the pin start from 0 V in the start-up run and is 1 within

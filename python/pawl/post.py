@@ -256,11 +256,13 @@ def overload(folder):
     for number, (start, end) in enumerate(zip(starts, ends), 1):
         if end - OFFSET_PERIODS / frequency < start:
             raise measure.MeasureError(f"step {number} from {start:g} to {end:g} s is shorter than {OFFSET_PERIODS} periods")
+    envelope_current = vector(data, "i(venv_sense)", path)
+    servo_current = vector(data, "i(vservo_sense)", path)
     figures = {}
     envelopes = []
     for number, end in enumerate(ends, 1):
-        envelope = measure.mean(time, vector(data, "i(venv_sense)", path), frequency, OFFSET_PERIODS, end)
-        servo = measure.mean(time, vector(data, "i(vservo_sense)", path), frequency, OFFSET_PERIODS, end)
+        envelope = measure.mean(time, envelope_current, frequency, OFFSET_PERIODS, end)
+        servo = measure.mean(time, servo_current, frequency, OFFSET_PERIODS, end)
         envelopes.append(envelope)
         figures[f"envelope_step{number}_na"] = envelope * 1e9
         figures[f"servo_step{number}_pa"] = servo * 1e12
