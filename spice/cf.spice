@@ -12,7 +12,8 @@ xauxload2 a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xcomp a vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF, loop unity gain near 9 kHz at code 4
 
 * CLASS-A SINK AT F
-xsink f vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 180 um², one vbn unit
+xsink1 f vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one vbn unit as two halves, common-centroid with the line's diode
+xsink2 f vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CASCODED CLASS-A SOURCE AT Z
 xsource1 src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; two vbp units, 360 um²

@@ -9,9 +9,10 @@
 * ibias is the DAC's fixed leg, one unit of the bench reference.
 vsupply vdd 0 {vdd}
 bbias vdd ibias i={iref0/4*(temper+273.15)/300.15}
-* ibn is the core's vbn line at the deck's code, one 12/15 unit carrying code x Iu
+* ibn is the core's vbn line at the deck's code, its diode of two 6/15 halves carrying code x Iu
 bibn vdd ibn i={code*iref0/4*(temper+273.15)/300.15}
-xibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xibn1 ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xibn2 ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * INPUT
 * The source is the band-pass output of the filter (10 GOhm and 40 fF). Its tone is a unit sine

@@ -20,7 +20,8 @@ vref vref 0 dc {vref_level} ac 0
 * lbreak, so the integrator finds its null, and open above a few mHz, where cbreak holds the
 * servo's output and vout reads its current.
 bibn vdd ibias i={code*iref0/4*(temper+273.15)/300.15}
-xibn ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xibn1 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xibn2 ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 birect vdd irect i={iref0/4*(temper+273.15)/300.15}
 iinj 0 bp dc 0 ac 1
 vmid mid 0 {bp_level}
