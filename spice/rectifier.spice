@@ -19,7 +19,8 @@ xbias_p_cascode bias_p bias_p xbias_p_inner vdd sky130_fd_pr__pfet_01v8 w=2 l=0.
 * unit Iu, so the sink keeps about three times the band-pass full scale at every code. The aux amp
 * stays on the fixed leg, because its larger current lifted in by 70 mV at code 31 and left the
 * common-gate device no drain voltage at the negative peaks at ff, 1.62 V and 70 C. ibn is the
-* core's vbn line, where one 12/15 unit carries code x Iu. A series stack of units carries about
+* core's vbn line, where one 12/15 unit carries about code x Iu (3% more at tt, because the line's
+* diode is two 6/15 halves). A series stack of units carries about
 * 20% more than its ratio, so six units give about code x Iu/5 and the knee lies near code 5, above
 * the code-4 operating point at every corner.
 xcode_stack1 excess_p ibn code_stack1 vss sky130_fd_pr__nfet_01v8 w=12 l=15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six vbn units in series
@@ -185,22 +186,5 @@ xturn_in_main turn_in_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16
 xturn_in_cascode turn turn turn_in_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
 xturn_out_main turn_out_inner turn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/2 for 5% matching
 xturn_out_cascode env turn turn_out_inner vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16x the main device
-
-* WIRE LOADS
-cwire_in in vss 5f $ estimated wire
-cwire_fol fol vss 3f $ estimated wire
-cwire_a a vss 3f $ estimated wire
-cwire_g g vss 2f $ estimated wire
-cwire_excess_n excess_n vss 3f $ estimated wire
-cwire_excess_p excess_p vss 3f $ estimated wire
-cwire_bias_p bias_p vss 3f $ estimated wire
-cwire_env env vss 5f $ estimated wire
-cwire_neg neg vss 3f $ estimated wire
-cwire_pos pos vss 3f $ estimated wire
-cwire_turn turn vss 3f $ estimated wire
-cwire_gate_n gate_n vss 3f $ estimated wire
-cwire_mid mid vss 2f $ estimated wire
-cwire_sense_n_diode sense_n_diode vss 2f $ estimated wire
-cwire_sense_p_diode sense_p_diode vss 2f $ estimated wire
 
 .ends rectifier
