@@ -17,13 +17,19 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core. Magic starts from an empty folder, because it would load a stale cell.
+# The drawn cells, each in an empty folder of its own, because Magic would load a stale cell saved
+# by an earlier run. make layout CELLS=rectifier draws one.
+CELLS := biquad_core rectifier
 layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/biquad_core.tcl < /dev/null > magic.log 2>&1
-	@grep -q 'Error' build/layout/magic.log && { grep 'Error' build/layout/magic.log; exit 1; } || true
-	@test -s build/layout/biquad_core.gds || { echo "no GDS written, see build/layout/magic.log"; exit 1; }
+	@for cell in $(CELLS); do \
+		rm -rf build/layout/$$cell build/layout/$$cell.gds; \
+		mkdir -p build/layout/$$cell; \
+		(cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1); \
+		if grep -q 'Error' build/layout/$$cell/magic.log; then grep 'Error' build/layout/$$cell/magic.log; exit 1; fi; \
+		test -s build/layout/$$cell/$$cell.gds || { echo "no GDS written for $$cell, see build/layout/$$cell/magic.log"; exit 1; }; \
+		mv build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
+		echo "build/layout/$$cell.gds"; \
+	done
 
 # Every configuration, whole. OPEN passes here and the pending list is printed after it.
 signoff: layout

@@ -1,661 +1,536 @@
-set lead_side 26.5 ;# lead capacitor, um square
+source [file join [file dirname [info script]] draw.tcl]
+begin biquad_core
 
-# GEOMETRY
-set track_pitch 0.8
-set trunk_pitch 1.0
-set device_gap 1.0
-set well_gap 3.0
-set block_gap 6.0
-set ring_margin 1.2
-set row_gap 2.0
-set unit_w 30
-set unit_l 27.5
-
-# DRAWING
-# Boxes are set in Magic's internal unit (5 nm with this kit) under snap internal. A box given
-# in um prints its size on every call, and one given as bare numbers without the snap is taken
-# in lambda, which drew everything twice as large.
-proc grid {v} { expr {round($v * 200.0) / 200.0} }
-proc internal {v} { expr {round($v * 200.0)} }
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
-    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
-    box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
-    paint $layer
+# HELPERS
+# A one-finger device centred on x y. Each strip and the gate go up to the metal3 track at the
+# height given, or stay alone for "-". The gate uses its upper contact for a track at or above
+# the device centre, its lower one otherwise.
+proc fet {name type w l x y left gate right} {
+    mos $name $type $w $l 1 $x $y
+    set half [expr {($l + 0.29) / 2.0}]
+    strip [expr {$x - $half}] $y $w $left
+    strip [expr {$x + $half}] $y $w $right
+    if {$gate ne "-"} { poly_up $x $y $w $gate }
 }
 
-proc square {layer x y side} {
-    set h [expr {$side / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square m2 $x $y 0.37; square m3 $x $y 0.33; square via2 $x $y 0.28 }
-proc via3 {x y} { square m3 $x $y 0.38; square m4 $x $y 0.33; square via3 $x $y 0.32 }
-proc via4 {x y} { square m4 $x $y 1.6; square m5 $x $y 1.6; square via4 $x $y 1.18 }
-
-# Metal2 from a via1 to a via2, as wide as the via2 pad so that the two pads leave no notch
-proc riser {x y0 y1} {
-    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
-    rect m2 [expr {$x - 0.185}] [expr {$y0 - 0.185}] [expr {$x + 0.185}] [expr {$y1 + 0.185}]
-}
-
-proc hwire {layer width x0 x1 y} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
-}
-
-proc vwire {layer width x y0 y1} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
-}
-
-# Contacted tap up to metal1, along its longer side
-proc tap {kind x0 y0 x1 y1} {
-    if {$kind eq "n"} { lassign {nsd nsc} diff cont } else { lassign {psd psc} diff cont }
-    rect $diff $x0 $y0 $x1 $y1
-    if {$x1 - $x0 < $y1 - $y0} {
-        set x [expr {($x0 + $x1) / 2.0}]
-        rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
-        rect $cont [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
-        rect m1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
-        rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
-    } else {
-        set y [expr {($y0 + $y1) / 2.0}]
-        rect li $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
-        rect $cont [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-        rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
-        rect mcon [expr {$x0 + 0.06}] [expr {$y - 0.085}] [expr {$x1 - 0.06}] [expr {$y + 0.085}]
-    }
-}
-
-proc ring {x0 y0 x1 y1} {
-    set t 0.41
-    tap p $x0 $y0 [expr {$x0 + $t}] $y1
-    tap p [expr {$x1 - $t}] $y0 $x1 $y1
-    tap p $x0 $y0 $x1 [expr {$y0 + $t}]
-    tap p $x0 [expr {$y1 - $t}] $x1 $y1
-}
-
-# Centre the instance just drawn on x y and return its size
-proc centre {name x y} {
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    move e [grid [expr {$x - ($x0 + $x1) / 400.0}]]um
-    move n [grid [expr {$y - ($y0 + $y1) / 400.0}]]um
-    select clear
-    list [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]
-}
-
-# Gate contacts at both ends keep the kit's cell symmetric about its origin
-proc place {name type w l nf x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf m 1 \
-        guard 0 topc 1 botc 1
-    centre $name $x $y
-}
-
-proc capacitor {name w l x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-    centre $name $x $y
-}
-
-# ROWS
-# A row is a list of groups {block well devices}. The well is "sub" for nfets in the
-# substrate, or the net of the n-well. A device is {name type w l nf strips gates}, its
-# source and drain strips and gates named left to right.
-proc mos {name type w l s g d} { list $name $type $w $l 1 [list $s $d] [list $g] }
-
-set rows {}
-
-# gm_q
-# Each input device is two 40 um fingers, each folded into two 20 um stripes around its drain,
-# placed ABBA. The end dummies have every terminal on the tail node, so LVS drops them.
-lappend rows [list \
-    [list gmq sub [list \
-        [mos q_turnc1 nfet 4 2 q_p1 vbnc q_t1] \
-        [mos q_sinkcp nfet 4 2 bp vbnc q_snp] \
-        [mos q_sinkp nfet 4 8 q_snp q_d1 vss] \
-        [mos q_turn1 nfet 4 8 q_t1 q_d1 vss] \
-        [mos q_load1 nfet 4 8 q_d1 q_d1 vss] \
-        [mos q_load2 nfet 4 8 vss q_d2 q_d2] \
-        [mos q_turn2 nfet 4 8 vss q_d2 q_t2] \
-        [mos q_sinkn nfet 4 8 vss q_d2 q_sn] \
-        [mos q_sinkcn nfet 4 2 q_sn vbnc z1] \
-        [mos q_turnc2 nfet 4 2 q_t2 vbnc q_p2]]]]
-lappend rows [list \
-    [list gmq vdd [list \
-        [mos q_tail pfet 12 15 vdd vbp q_cs] \
-        [mos q_diode1 pfet 4 8 q_p1 q_p1 vdd] \
-        [mos q_sourcen pfet 4 8 z1 q_p1 vdd] \
-        [mos q_sourcep pfet 4 8 vdd q_p2 q_sp] \
-        [mos q_diode2 pfet 4 8 vdd q_p2 q_p2] \
-        [mos q_sourcecp pfet 6 2 q_sp vbpc bp]]] \
-    [list gmq q_cs [list \
-        [list q_pair pfet 20 1 10 \
-            {q_cs q_cs q_d1 q_cs q_d2 q_cs q_d2 q_cs q_d1 q_cs q_cs} \
-            {q_cs z1 z1 vref vref vref vref z1 z1 q_cs}]]]]
-
-# OTA
-# The four pair devices ABBA, each as four 20 um stripes
-foreach {o inp xp xn} {o1 z1 f2 bpq o2 z2 lp in} {
-    lappend rows [list \
-        [list $o sub [list \
-            [mos ${o}_turnc1 nfet 4 2 ${o}_p1 vbnc ${o}_t1] \
-            [mos ${o}_sinkp nfet 4 8 $xp ${o}_d1 vss] \
-            [mos ${o}_turn1 nfet 4 8 ${o}_t1 ${o}_d1 vss] \
-            [mos ${o}_load1 nfet 4 8 ${o}_d1 ${o}_d1 vss] \
-            [mos ${o}_load2 nfet 4 8 vss ${o}_d2 ${o}_d2] \
-            [mos ${o}_turn2 nfet 4 8 vss ${o}_d2 ${o}_t2] \
-            [mos ${o}_sinkn nfet 4 8 vss ${o}_d2 $xn] \
-            [mos ${o}_turnc2 nfet 4 2 ${o}_t2 vbnc ${o}_p2]]]]
-    set cs ${o}_cs
-    lappend rows [list \
-        [list $o vdd [list \
-            [mos ${o}_tail1 pfet 12 15 vdd vbp $cs] \
-            [mos ${o}_tail2 pfet 12 15 $cs vbp vdd] \
-            [mos ${o}_diode1 pfet 4 8 ${o}_p1 ${o}_p1 vdd] \
-            [mos ${o}_sourcen pfet 4 8 $xn ${o}_p1 vdd] \
-            [mos ${o}_sourcep pfet 4 8 vdd ${o}_p2 $xp] \
-            [mos ${o}_diode2 pfet 4 8 vdd ${o}_p2 ${o}_p2]]] \
-        [list $o $cs [list \
-            [list ${o}_pair pfet 20 1 18 \
-                [list $cs $cs ${o}_d1 $cs ${o}_d1 $cs ${o}_d2 $cs ${o}_d2 $cs ${o}_d2 $cs ${o}_d2 $cs ${o}_d1 $cs ${o}_d1 $cs $cs] \
-                [list $cs $inp $inp $inp $inp vref vref vref vref vref vref vref vref $inp $inp $inp $inp $cs]]]]]
-}
-
-# CURRENT FOLLOWERS
-# The class-A units sit with the bias lines
-set followers {}
-foreach {c f z} {c1 in z1 c2 f2 z2} {
-    lappend followers \
-        [list $c sub [list \
-            [mos ${c}_cg nfet 4 2 $f ${c}_loop $z] \
-            [mos ${c}_aux nfet 4 4 vss $f ${c}_loop]]] \
-        [list $c vdd [list \
-            [mos ${c}_auxload1 pfet 2 20 vdd vbp ${c}_loop] \
-            [mos ${c}_auxload2 pfet 2 20 ${c}_loop vbp vdd] \
-            [mos ${c}_casc pfet 6 2 ${c}_src vbpc $z]]]
-}
-lappend rows $followers
-
-# BIAS LINES
-# Each follower's class-A sink and source units sit between the reference units they copy
-lappend rows [list \
-    [list lines sub [list \
-        [mos l_legp nfet 12 15 l_legp ibn vss] \
-        [mos l_vrefsink1 nfet 12 15 vref ibn vss] \
-        [mos c1_sink nfet 12 15 in ibn vss] \
-        [mos l_ibn nfet 12 15 vss ibn ibn] \
-        [mos c2_sink nfet 12 15 vss ibn f2] \
-        [mos l_vrefsink2 nfet 12 15 vss ibn vref] \
-        [mos l_legc nfet 12 15 vss ibn l_legc] \
-        [mos l_legn nfet 12 15 vss ibn l_vbps]]]]
-lappend rows [list \
-    [list lines vdd [list \
-        [mos c1_source1 pfet 12 15 c1_src vbp vdd] \
-        [mos c2_source1 pfet 12 15 c2_src vbp vdd] \
-        [mos l_diodep1 pfet 12 15 l_srcp vbp vdd] \
-        [mos l_diodep2 pfet 12 15 vdd vbp l_srcp] \
-        [mos c2_source2 pfet 12 15 vdd vbp c2_src] \
-        [mos c1_source2 pfet 12 15 vdd vbp c1_src] \
-        [mos l_cascp pfet 6 2 l_srcp vbpc vbp] \
-        [mos l_diodec pfet 2 20 vbpc vbpc vdd]]]]
-lappend rows [list \
-    [list lines sub [list \
-        [mos l_legpc1 nfet 4 2 vbp vbnc l_legp] \
-        [mos l_legpc2 nfet 4 2 l_legp vbnc vbp] \
-        [mos l_legcc1 nfet 4 2 vbpc vbnc l_legc] \
-        [mos l_legcc2 nfet 4 2 l_legc vbnc vbpc] \
-        [mos l_stackc1 nfet 4 2 vbnc vbnc l_stack] \
-        [mos l_stackc2 nfet 4 2 l_stack vbnc vbnc] \
-        [mos l_stack1 nfet 4 4 l_stack l_stack vss] \
-        [mos l_stack2 nfet 4 4 vss l_stack l_stack] \
-        [mos l_stack3 nfet 4 4 l_stack l_stack vss] \
-        [mos l_stack4 nfet 4 4 vss l_stack l_stack]]] \
-    [list lines vdd [list \
-        [mos l_srcn1 pfet 12 15 vbnc l_vbps vdd] \
-        [mos l_diodes1 pfet 12 15 vdd l_vbps l_vbps] \
-        [mos l_diodes2 pfet 12 15 l_vbps l_vbps vdd] \
-        [mos l_srcn2 pfet 12 15 vdd l_vbps vbnc]]]]
-
-# DEVICE SIZES
-proc device_width {type l nf} {
-    expr {$nf * ($l + 0.29) + 0.29 + ($type eq "pfet" ? 0.36 : 0.0)}
-}
-proc device_height {type w} { expr {$w + ($type eq "pfet" ? 1.0 : 0.88)} }
-
-# ROW PLACEMENT IN X
-# Terminals are {x kind y0 y1 net}, with y about the row centre. A strip is metal1 from y0
-# to y1, a pad is a gate contact whose via sits at y0, a ring side takes its via anywhere.
-set row_count [llength $rows]
-set ring_width 0.41
-for {set r 0} {$r < $row_count} {incr r} {
-    set x 0.0
-    set previous_block ""
-    set previous_well ""
-    set terminals {}
-    set body 0.0
-    set blocks {}
-    foreach group [lindex $rows $r] {
-        lassign $group block well devices
-        if {$previous_block ne "" && $block ne $previous_block} {
-            set x [expr {$x + $block_gap}]
-        } elseif {$previous_well ne ""} {
-            set x [expr {$x + $well_gap}]
-        }
-        set group_left $x
-        set tallest 0.0
-        foreach device $devices {
-            lassign $device name type w l nf
-            set tallest [expr {max($tallest, [device_height $type $w])}]
-        }
-        if {$well ne "sub"} {
-            set tap_x [expr {$x + 0.6}]
-            lappend terminals [list $tap_x strip [expr {-$tallest / 2}] [expr {$tallest / 2}] $well]
-            set x [expr {$x + 1.3}]
-        }
-        foreach device $devices {
-            lassign $device name type w l nf strips gates
-            set width [device_width $type $l $nf]
-            set centre [expr {$x + $width / 2.0}]
-            set pitch [expr {$l + 0.29}]
-            set placed($name) [list $type $w $l $nf $centre $r]
-            for {set k 0} {$k <= $nf} {incr k} {
-                lappend terminals [list [expr {$centre + ($k - $nf / 2.0) * $pitch}] strip \
-                    [expr {-$w / 2.0}] [expr {$w / 2.0}] [lindex $strips $k]]
-            }
-            for {set k 0} {$k < $nf} {incr k} {
-                lappend terminals [list [expr {$centre + ($k + 0.5 - $nf / 2.0) * $pitch}] pad \
-                    [expr {$w / 2.0 + 0.45}] 0 [lindex $gates $k]]
-            }
-            set body [expr {max($body, [device_height $type $w] / 2.0 + 0.3)}]
-            set x [expr {$x + $width + $device_gap}]
-        }
-        set x [expr {$x - $device_gap}]
-        if {$well ne "sub"} {
-            set x [expr {$x + 0.4}]
-            lappend wells($r) [list $group_left $x [expr {$tallest / 2.0}] $well]
-            set body [expr {max($body, $tallest / 2.0 + 1.2)}]
-        }
-        if {![info exists block_left($r,$block)]} { set block_left($r,$block) $group_left }
-        set block_right($r,$block) $x
-        if {[lsearch $blocks $block] < 0} { lappend blocks $block }
-        set previous_block $block
-        set previous_well $well
-    }
-    set row_blocks($r) $blocks
-    set row_terminals($r) $terminals
-    set row_body($r) $body
-}
-
-# BLOCK EXTENTS IN X
-foreach name [array names block_left] {
-    lassign [split $name ,] r block
-    set left [expr {$block_left($name) - $ring_margin - $ring_width}]
-    set right [expr {$block_right($name) + $ring_margin + $ring_width}]
-    if {![info exists ring_x0($block)] || $left < $ring_x0($block)} { set ring_x0($block) $left }
-    if {![info exists ring_x1($block)] || $right > $ring_x1($block)} { set ring_x1($block) $right }
-}
-
-# TRACKS
-# Each net of a row gets one track, ordered by the mean height of its terminals. A block's
-# ring joins the vss track of every row that has one.
-for {set r 0} {$r < $row_count} {incr r} {
-    set nets {}
-    array unset weight
-    foreach terminal $row_terminals($r) {
-        lassign $terminal x kind y0 y1 net
-        set y [expr {$kind eq "pad" ? $y0 : 0.0}]
-        if {![info exists weight($net)]} { lappend nets $net; set weight($net) {} }
-        lappend weight($net) $y
-    }
-    if {[lsearch $nets vss] >= 0} {
-        foreach block $row_blocks($r) {
-            lappend row_terminals($r) [list [expr {$ring_x0($block) + $ring_width / 2.0}] ring 0 0 vss]
-        }
-    }
-    set order {}
-    foreach net $nets {
-        set sum 0.0
-        foreach y $weight($net) { set sum [expr {$sum + $y}] }
-        lappend order [list $net [expr {$sum / [llength $weight($net)]}]]
-    }
-    set order [lsort -real -index 1 $order]
-    set count [llength $order]
-    set i 0
-    foreach item $order {
-        set track($r,[lindex $item 0]) [expr {($i - ($count - 1) / 2.0) * $track_pitch}]
-        incr i
-    }
-    set row_nets($r) $nets
-    set row_half($r) [expr {max($row_body($r), $count * $track_pitch / 2.0 + 0.3)}]
-}
-
-# ROW PLACEMENT IN Y
-# Rows of one block sit row_gap apart, and rows of different blocks leave room for both rings.
-set y 0.0
-for {set r 0} {$r < $row_count} {incr r} {
-    if {$r > 0} {
-        set shared 0
-        foreach block $row_blocks($r) {
-            if {[lsearch $row_blocks([expr {$r - 1}]) $block] >= 0} { set shared 1 }
-        }
-        set gap [expr {$shared ? $row_gap : 2 * ($ring_margin + $ring_width) + 1.5}]
-        set y [expr {$y + $row_half([expr {$r - 1}]) + $gap + $row_half($r)}]
-    }
-    set row_y($r) $y
-    foreach block $row_blocks($r) {
-        set bottom [expr {$y - $row_half($r) - $ring_margin - $ring_width}]
-        set top [expr {$y + $row_half($r) + $ring_margin + $ring_width}]
-        if {![info exists ring_y0($block)] || $bottom < $ring_y0($block)} { set ring_y0($block) $bottom }
-        if {![info exists ring_y1($block)] || $top > $ring_y1($block)} { set ring_y1($block) $top }
-    }
-}
-set rows_left 1e9
-set rows_right -1e9
-set rows_top -1e9
-foreach block [array names ring_x0] {
-    set rows_left [expr {min($rows_left, $ring_x0($block))}]
-    set rows_right [expr {max($rows_right, $ring_x1($block))}]
-    set rows_top [expr {max($rows_top, $ring_y1($block))}]
-}
-
-# Magic allows no via4 over a capacitor's contact, so a metal4 tab carries the upper plate out
-# to a via4, either to the left of the plate or up or down to a strap at height to
-proc tab {x y width height {to ""}} {
-    if {$to eq ""} {
-        set edge [expr {$x - $width / 2.0 + 0.395}]
-        rect m4 [expr {$edge - 1.7}] [expr {$y - 0.8}] $edge [expr {$y + 0.8}]
-        via4 [expr {$edge - 0.85}] $y
-        return [expr {$edge - 0.85}]
-    }
-    set x [expr {$x - 0.73}]
-    set edge [expr {$to > $y ? $y + $height / 2.0 - 1.0 : $y - $height / 2.0 + 1.0}]
-    rect m4 [expr {$x - 0.8}] $edge [expr {$x + 0.8}] $to
-    via4 $x $to
-    return $x
-}
-
-# CAPACITOR PLACES
-# The array is 3 x 4 units of C1 (a) and C2 (b), point-symmetric about its centre, so both
-# centroids fall on the array's. The lead and compensation capacitors sit along its lower edge.
-# The metal5 straps run in lanes between the unit rows, because straps over the other
-# capacitor's plates coupled z1 and z2 by 84 fF.
-proc cap_width {w} { expr {$w + 1.86} }
-proc cap_height {l} { expr {$l + 0.4} }
-set pattern {{a b a b} {a b b a} {b a b a}}
-set lane 6.8
-set unit_dx [cap_width $unit_w]
-set unit_dy [expr {[cap_height $unit_l] + $lane}]
-set array_width [expr {4 * $unit_dx}]
-set array_x0 [expr {($rows_left + $rows_right - $array_width) / 2.0}]
-set lead_width [cap_width $lead_side]
-set lead_height [cap_height $lead_side]
-set comp_width [cap_width 14]
-set comp_height [cap_height 14]
-
-set channel [expr {$row_count}]
-set channel_half [expr {4 * $track_pitch / 2.0 + 0.3}]
-set row_y($channel) [expr {$rows_top + 2.0 + $channel_half}]
-set extra_y0 [expr {$row_y($channel) + $channel_half + 2.0}]
-set lead_x [expr {$array_x0 + $lead_width / 2.0}]
-set lead_y [expr {$extra_y0 + $lead_height / 2.0}]
-set comp1_x [expr {$array_x0 + $lead_width + 3.0 + $comp_width / 2.0}]
-set comp2_x [expr {$comp1_x + $comp_width + 3.0}]
-set comp_y [expr {$extra_y0 + $comp_height / 2.0}]
-set array_y0 [expr {$extra_y0 + $lead_height + 1.5}]
-set array_y1 [expr {$array_y0 + $lane + 3 * $unit_dy}]
-
-# Channel below the capacitors. Each lower plate reaches metal4 on a strip along its right edge.
-set row_terminals($channel) [list \
-    [list [expr {$lead_x + $lead_width / 2.0 - 0.26}] drop [expr {$extra_y0 + 0.4}] 0 f2] \
-    [list [expr {$comp1_x - 1.0}] drop $comp_y 0 c1_loop] \
-    [list [expr {$comp2_x - 1.0}] drop $comp_y 0 c2_loop] \
-    [list [expr {$comp2_x + $comp_width / 2.0 - 0.26}] drop [expr {$extra_y0 + 0.4}] 0 vss]]
-set row_nets($channel) {}
-set i 0
-foreach terminal $row_terminals($channel) {
-    set net [lindex $terminal 4]
-    lappend row_nets($channel) $net
-    set track($channel,$net) [expr {($i - 1.5) * $track_pitch}]
-    incr i
-}
-
-# TRUNKS
-# Ports, bias lines and the nets that reach the capacitors get a metal4 trunk beside the rows,
-# sharing a column where their spans do not overlap. z1 and z2 run on metal5 spines outside
-# them, which also feed the capacitor array. Any other net on more than one row gets a metal4
-# riser near its own terminals. Taken to the side, the OTA mirror nodes carried up to 70 fF
-# and the core's Q rose from 2.03 to 2.13.
-set ports {in bp lp bpq ibn vref vdd vss}
-set trunk_nets [concat $ports {vbp vbpc vbnc f2 c1_loop c2_loop}]
-foreach r [array names row_nets] {
-    foreach net $row_nets($r) {
-        set y [expr {$row_y($r) + $track($r,$net)}]
-        lappend net_rows($net) $r
-        if {![info exists net_y0($net)]} {
-            set net_y0($net) $y
-            set net_y1($net) $y
-        }
-        set net_y0($net) [expr {min($net_y0($net), $y)}]
-        set net_y1($net) [expr {max($net_y1($net), $y)}]
-    }
-}
-foreach r [array names row_terminals] {
-    foreach terminal $row_terminals($r) {
-        lappend net_x([lindex $terminal 4]) [lindex $terminal 0]
-    }
-}
-set column_x(left) [expr {$rows_left - 1.5}]
-set column_x(right) [expr {$rows_right + 1.5}]
-foreach side {left right} { set columns($side) {} }
-set candidates {}
-set locals {}
-foreach net [array names net_rows] {
-    if {$net in {z1 z2}} continue
-    if {$net in $trunk_nets} {
-        lappend candidates [list $net $net_y0($net)]
-    } elseif {[llength $net_rows($net)] > 1} {
-        lappend locals $net
-    }
-}
-foreach item [lsort -real -index 1 $candidates] {
-    set net [lindex $item 0]
-    set side [expr {$net in {f2 c1_loop c2_loop} ? "right" : "left"}]
+# A device of several fingers, one track height for each strip and each gate, left to right
+proc fingers {name type w l x y strips gates} {
+    set nf [llength $gates]
+    mos $name $type $w $l $nf $x $y
+    set pitch [expr {$l + 0.29}]
     set k 0
-    foreach last $columns($side) {
-        if {$last + 1.5 < $net_y0($net)} break
+    foreach track $strips {
+        strip [expr {$x + ($k - $nf / 2.0) * $pitch}] $y $w $track
         incr k
     }
-    if {$k == [llength $columns($side)]} {
-        lappend columns($side) $net_y1($net)
-    } else {
-        lset columns($side) $k $net_y1($net)
+    set k 0
+    foreach track $gates {
+        if {$track ne "-"} { poly_up [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}] $y $w $track }
+        incr k
     }
-    set sign [expr {$side eq "left" ? -1 : 1}]
-    set trunk($net) [expr {$column_x($side) + $sign * $k * $trunk_pitch}]
-}
-set spine(z1) [expr {$column_x(left) - [llength $columns(left)] * $trunk_pitch - 2.0}]
-set spine(z2) [expr {$column_x(right) + [llength $columns(right)] * $trunk_pitch + 2.0}]
-
-set risers {}
-foreach net [lsort $locals] {
-    set sum 0.0
-    foreach x $net_x($net) { set sum [expr {$sum + $x}] }
-    set centre [expr {$sum / [llength $net_x($net)]}]
-    for {set k 0} {1} {incr k} {
-        set x [expr {$centre + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * $trunk_pitch}]
-        set free 1
-        foreach other $risers {
-            lassign $other ox oy0 oy1
-            if {abs($ox - $x) < $trunk_pitch && $oy0 < $net_y1($net) + 1.0 && $oy1 > $net_y0($net) - 1.0} {
-                set free 0
-                break
-            }
-        }
-        if {$free} break
-    }
-    lappend risers [list $x $net_y0($net) $net_y1($net)]
-    set trunk($net) $x
 }
 
-# DEVICES
-drc off
+proc strip {x y w track} {
+    if {$track eq "-"} return
+    set low [expr {$y - $w / 2.0 + 0.2}]
+    set high [expr {$y + $w / 2.0 - 0.2}]
+    up $x [expr {min(max($track, $low), $high)}] $track
+}
+
+proc poly_up {x y w track} {
+    set side [expr {$track >= $y ? 1 : -1}]
+    gate $x [expr {$y + $side * ($w / 2.0 + 0.45)}] $track
+}
+
+# Metal3 track at height y covering the via pads at x0 and x1. It is as wide as a via3 pad,
+# because pads standing out of a narrower track left notches between neighbouring vias.
+proc span {y x0 x1} { hwire m3 0.4 [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $y }
+
+# Metal4 link between two metal3 tracks
+proc link {x y0 y1} {
+    via3 $x $y0
+    via3 $x $y1
+    vwire m4 0.4 $x [expr {min($y0, $y1) - 0.2}] [expr {max($y0, $y1) + 0.2}]
+}
+
+# OTA TILE
+# Drawn once in its own cell and placed for both OTAs, origin at the ring's lower left corner.
+# The pair sits in the middle on its own well, each vdd well beside it holds one side of the
+# mirror under one tail unit, and the nfet row below keeps the old order. The mirror nodes stay
+# inside the tile, because long wires on them raised the core's Q. Tracks of shared nets run
+# the full width, so that the two tiles join them where they abut.
+load ota_tile
+snap internal
+array set o {
+    vss 1.3 vbnc 2.0 xp 2.7 t 3.4 d 4.1 xn 4.8 p 5.5
+    ref 8.15 gate 8.85 out 9.55 vdd 10.95 d1 8.85 d2 9.55
+    vbp 19.2 cs 19.9 vddt 20.6 in 27.7
+}
+
+# nfet row
+fet turnc1 nfet 4 2 3.185 3.4 $o(p) $o(vbnc) $o(t)
+fet sinkp nfet 4 8 10.365 3.4 $o(xp) $o(d) $o(vss)
+fet turn1 nfet 4 8 20.545 3.4 $o(t) $o(d) $o(vss)
+fet load1 nfet 4 8 30.725 3.4 $o(d) $o(d) $o(vss)
+fet load2 nfet 4 8 40.905 3.4 $o(vss) $o(d) $o(d)
+fet turn2 nfet 4 8 51.085 3.4 $o(vss) $o(d) $o(t)
+fet sinkn nfet 4 8 61.265 3.4 $o(vss) $o(d) $o(xn)
+fet turnc2 nfet 4 2 68.445 3.4 $o(t) $o(vbnc) $o(p)
+
+hwire m3 0.4 0 70.75 $o(vss)
+hwire m3 0.4 0 70.75 $o(vbnc)
+span $o(xp) 6.22 50.0
+span $o(t) 4.33 16.4
+span $o(t) 55.23 67.3
+span $o(d) 10.365 30.725
+span $o(d) 40.905 61.265
+span $o(xn) 21.6 65.41
+span $o(p) 2.04 5.0
+span $o(p) 66.0 69.59
+up 0.205 $o(vss) $o(vss)
+up 70.545 $o(vss) $o(vss)
+
+# mirror pfets, one side in each vdd well
+fet diode1 pfet 4 8 6.57 9.9 $o(vdd) $o(gate) $o(gate)
+fet sourcen pfet 4 8 16.31 9.9 $o(vdd) $o(gate) $o(out)
+fet sourcep pfet 4 8 55.32 9.9 $o(out) $o(gate) $o(vdd)
+fet diode2 pfet 4 8 65.06 9.9 $o(gate) $o(gate) $o(vdd)
+
+span $o(gate) 5.0 16.31
+span $o(out) 20.455 21.6
+span $o(gate) 55.32 66.0
+span $o(out) 50.0 51.175
+span $o(vdd) 1.4 12.165
+span $o(vdd) 50.15 69.205
+link 5.0 $o(p) $o(gate)
+link 66.0 $o(p) $o(gate)
+link 21.6 $o(xn) $o(out)
+link 50.0 $o(xp) $o(out)
+
+# tail units
+fet tail1 pfet 12 15 10.07 19.9 $o(vddt) $o(vbp) $o(cs)
+fet tail2 pfet 12 15 61.56 19.9 $o(cs) $o(vbp) $o(vddt)
+hwire m3 0.4 0 70.75 $o(vbp)
+hwire m3 0.4 0 70.75 $o(vddt)
+span $o(cs) 17.715 53.915
+
+# input pair
+# Each input device is four 20 um stripes, placed ABBA. The end dummies have every terminal on
+# the tail node, so LVS drops them.
+fingers pair pfet 20 1 35.815 17.9 \
+    [list $o(cs) $o(cs) $o(d1) $o(cs) $o(d1) $o(cs) $o(d2) $o(cs) $o(d2) $o(cs) \
+        $o(d2) $o(cs) $o(d2) $o(cs) $o(d1) $o(cs) $o(d1) $o(cs) $o(cs)] \
+    [list $o(cs) $o(in) $o(in) $o(in) $o(in) $o(ref) $o(ref) $o(ref) $o(ref) \
+        $o(ref) $o(ref) $o(ref) $o(ref) $o(in) $o(in) $o(in) $o(in) $o(cs)]
+span $o(d1) 26.785 44.845
+span $o(d2) 31.945 41.5
+span $o(in) 26.14 45.49
+hwire m3 0.4 0 70.75 $o(ref)
+link 28.0 $o(d) $o(d1)
+link 41.5 $o(d) $o(d2)
+
+# wells and ring
+nwell 0.8 7.4 21.18 26.4
+nwell 22.58 7.4 48.15 28.4
+nwell 49.55 7.4 69.85 26.4
+up 1.4 $o(vdd) $o(vdd)
+up 1.4 $o(vddt) $o(vddt)
+up 50.15 $o(vdd) $o(vdd)
+up 50.15 $o(vddt) $o(vddt)
+up 23.18 $o(cs) $o(cs)
+ring 0 0 70.75 30.41
+save ota_tile
+
 load biquad_core
 snap internal
 
-foreach name [array names placed] {
-    lassign $placed($name) type w l nf x r
-    set size [place $name $type $w $l $nf $x $row_y($r)]
-    set expected [list [device_width $type $l $nf] [device_height $type $w]]
-    foreach a $size b $expected {
-        if {abs($a - $b) > 0.01} { error "$name drawn $size, expected $expected" }
-    }
+# OTA BAND
+# OTA1 on the left next to the z1 spine, OTA2 on the right next to z2. The tiles share one ring
+# side.
+set ota2_x 70.34
+box values 0 [internal 47.5] 0 [internal 47.5]
+getcell ota_tile
+box values [internal $ota2_x] [internal 47.5] [internal $ota2_x] [internal 47.5]
+getcell ota_tile
+foreach {net y} [array get o] { set ota($net) [expr {47.5 + $y}] }
+
+span $ota(in) 3.7 26.14 ;# OTA1 input to z1
+span $ota(xp) 50.0 71.6 ;# OTA1 x+ to f2
+span $ota(xn) 30.0 31.0 ;# OTA1 x- (bpq), for its label
+span $ota(in) [expr {$ota2_x + 45.49}] 137.8 ;# OTA2 input to z2
+span $ota(xp) 100.0 101.0 ;# OTA2 x+ (lp), for its label
+span $ota(xn) 72.4 [expr {$ota2_x + 21.6}] ;# OTA2 x- to in
+
+# The tile rings stand 0.3 um off the rings drawn here, because contacts of two cells that
+# overlap do not merge. Metal1 joins them across the gaps.
+rect m1 0.09 47.0 0.32 47.7
+rect m1 0.09 77.8 0.32 78.4
+
+# GM_Q
+# Same plan as the OTA tile, with the output cascodes added to the nfet row and to the right
+# vdd well. Each input device is four 20 um stripes, two at each end of the pair for z1 and
+# four in the middle for vref, with end dummies on the tail node.
+array set q {
+    vss 17.8 vbnc 18.5 t 19.2 s 19.9 d 20.6 bp 21.3 p 22.0 z1 22.7
+    ref 24.65 gate 25.35 out 26.05 bpm 26.75 vdd 27.45 d1 25.35 d2 26.05
+    vbpc 31.5 vbp 35.7 cs 36.4 vddt 37.1 in 44.2
 }
 
-# WELLS AND RINGS
-# Every n-well has taps on three sides, since a pfet must lie within 15 um of one (LU.3)
-foreach r [array names wells] {
-    foreach well $wells($r) {
-        lassign $well left right half net
-        set y0 [expr {$row_y($r) - $half}]
-        set y1 [expr {$row_y($r) + $half}]
-        rect nwell $left [expr {$y0 - 1.2}] $right [expr {$y1 + 1.2}]
-        tap n [expr {$left + 0.395}] [expr {$y0 - 0.805}] [expr {$left + 0.805}] [expr {$y1 + 0.805}]
-        tap n [expr {$left + 0.395}] [expr {$y0 - 0.805}] [expr {$right - 0.395}] [expr {$y0 - 0.395}]
-        tap n [expr {$left + 0.395}] [expr {$y1 + 0.395}] [expr {$right - 0.395}] [expr {$y1 + 0.805}]
-    }
-}
-foreach block [array names ring_x0] {
-    ring $ring_x0($block) $ring_y0($block) $ring_x1($block) $ring_y1($block)
+# nfet row
+fet q_turnc1 nfet 4 2 2.29 19.9 $q(p) $q(vbnc) $q(t)
+fet q_sinkcp nfet 4 2 5.67 19.9 $q(bp) $q(vbnc) $q(s)
+fet q_sinkp nfet 4 8 12.05 19.9 $q(s) $q(d) $q(vss)
+fet q_turn1 nfet 4 8 21.43 19.9 $q(t) $q(d) $q(vss)
+fet q_load1 nfet 4 8 30.81 19.9 $q(d) $q(d) $q(vss)
+fet q_load2 nfet 4 8 40.19 19.9 $q(vss) $q(d) $q(d)
+fet q_turn2 nfet 4 8 49.57 19.9 $q(vss) $q(d) $q(t)
+fet q_sinkn nfet 4 8 58.95 19.9 $q(vss) $q(d) $q(s)
+fet q_sinkcn nfet 4 2 65.33 19.9 $q(s) $q(vbnc) $q(z1)
+fet q_turnc2 nfet 4 2 68.71 19.9 $q(t) $q(vbnc) $q(p)
+
+hwire m3 0.4 0 71.0 $q(vss)
+up 0.205 $q(vss) $q(vss)
+span $q(t) 3.435 17.285
+span $q(t) 53.715 67.565
+span $q(s) 6.815 7.905
+span $q(s) 63.095 64.185
+span $q(d) 12.05 30.81
+span $q(d) 39.0 58.95
+span $q(bp) 4.525 53.6
+span $q(p) 1.145 5.0
+span $q(p) 64.0 69.855
+span $q(z1) 3.7 66.475
+
+# mirror pfets and the x+ cascode
+fet q_diode1 pfet 4 8 6.57 26.4 $q(vdd) $q(gate) $q(gate)
+fet q_sourcen pfet 4 8 16.31 26.4 $q(vdd) $q(gate) $q(out)
+fet q_sourcep pfet 4 8 45.0 26.4 $q(vdd) $q(gate) $q(out)
+fet q_sourcecp pfet 6 2 51.74 27.4 $q(out) $q(vbpc) $q(bpm)
+fet q_diode2 pfet 4 8 58.48 26.4 $q(gate) $q(gate) $q(vdd)
+
+span $q(gate) 5.0 16.31
+span $q(gate) 45.0 64.0
+span $q(out) 20.455 21.5
+span $q(out) 49.145 50.595
+span $q(bpm) 52.885 53.6
+span $q(vdd) 1.4 89.755
+span $q(vbpc) 1.3 51.74
+link 5.0 $q(p) $q(gate)
+link 64.0 $q(p) $q(gate)
+link 21.5 $q(z1) $q(out)
+link 53.6 $q(bp) $q(bpm)
+
+# tail and pair
+fet q_tail pfet 12 15 10.07 36.4 $q(vddt) $q(vbp) $q(cs)
+span $q(vbp) 0.5 10.07
+span $q(cs) 17.715 37.105
+span $q(vddt) 1.4 2.9
+
+fingers q_pair pfet 20 1 30.655 34.4 \
+    [list $q(cs) $q(cs) $q(d1) $q(cs) $q(d2) $q(cs) $q(d2) $q(cs) $q(d1) $q(cs) $q(cs)] \
+    [list $q(cs) $q(in) $q(in) $q(ref) $q(ref) $q(ref) $q(ref) $q(in) $q(in) $q(cs)]
+span $q(d1) 26.785 34.525
+span $q(d2) 29.365 39.0
+span $q(ref) 28.72 70.8
+span $q(in) 3.7 35.17
+link 28.5 $q(d) $q(d1)
+link 39.0 $q(d) $q(d2)
+
+nwell 0.8 23.9 21.18 42.9
+nwell 22.58 23.9 37.83 44.9
+nwell 39.23 23.9 63.35 30.9
+up 1.4 $q(vdd) $q(vdd)
+up 1.4 $q(vddt) $q(vddt)
+up 23.18 $q(cs) $q(cs)
+up 39.83 $q(vdd) $q(vdd)
+ring 0 16.5 71.0 47.2
+
+# VBPS REFERENCE
+# The two diodes and the two vbnc sources common-centroid, two rows of two
+array set v {vbnc 18.5 vbps 20.0 vdd 27.45 vddt 38.3 vbpst 39.0 vbnct 39.7}
+fet srcn1 pfet 12 15 80.66 24.85 $v(vdd) $v(vbps) $v(vbnc)
+fet diodes1 pfet 12 15 97.4 24.85 $v(vdd) $v(vbps) $v(vbps)
+fet diodes2 pfet 12 15 80.66 38.85 $v(vbpst) $v(vbpst) $v(vddt)
+fet srcn2 pfet 12 15 97.4 38.85 $v(vbnct) $v(vbpst) $v(vddt)
+
+hwire m3 0.4 1.9 126.715 $v(vbnc) ;# along the band, for gm_q and the line cascodes too
+span $v(vbps) 80.66 105.045
+span $v(vddt) 71.99 105.045
+span $v(vbpst) 73.015 100.0
+span $v(vbnct) 89.0 89.755
+link 89.0 $v(vbnc) $v(vbnct)
+nwell 71.39 18.35 105.77 45.35
+up 71.99 $v(vdd) $v(vdd)
+up 71.99 $v(vddt) $v(vddt)
+ring 70.59 16.5 106.59 47.2
+
+# LINE CASCODES AND VBNC STACK
+array set l {legp 17.8 vbnc 18.5 vbp 19.2 legc 19.9 vbpc 20.6 stack 21.3 stackt 25.0 vss 26.4}
+fet legpc1 nfet 4 2 108.47 19.9 $l(vbp) $l(vbnc) $l(legp)
+fet legpc2 nfet 4 2 111.85 19.9 $l(legp) $l(vbnc) $l(vbp)
+fet legcc1 nfet 4 2 115.23 19.9 $l(vbpc) $l(vbnc) $l(legc)
+fet legcc2 nfet 4 2 118.61 19.9 $l(legc) $l(vbnc) $l(vbpc)
+fet stackc1 nfet 4 2 121.99 19.9 $l(vbnc) $l(vbnc) $l(stack)
+fet stackc2 nfet 4 2 125.37 19.9 $l(stack) $l(vbnc) $l(vbnc)
+fet stack1 nfet 4 4 109.47 25.7 $l(vss) $l(stackt) $l(stackt)
+fet stack2 nfet 4 4 114.85 25.7 $l(stackt) $l(stackt) $l(vss)
+fet stack3 nfet 4 4 120.23 25.7 $l(vss) $l(stackt) $l(stackt)
+fet stack4 nfet 4 4 125.61 25.7 $l(stackt) $l(stackt) $l(vss)
+
+span $l(legp) 109.615 110.705
+span $l(vbp) 107.325 141.0
+span $l(legc) 116.375 117.465
+span $l(vbpc) 114.085 140.2
+span $l(stack) 123.135 124.225
+span $l(stackt) 109.47 125.61
+span $l(vss) 106.385 127.755
+up 106.385 $l(vss) $l(vss)
+link 123.68 $l(stack) $l(stackt)
+ring 106.18 16.5 129.18 29.05
+
+# VBN LINE
+# Sixteen 6/15 halves in two rows of eight. Each unit has its second half at the mirror place
+# through the array's centre, so every copy's centroid is the diode's. The lower row has its
+# drains on the right, the upper row on the left.
+array set lo {vss 1.9 ibn 2.6 legp 3.3 legc 4.0 vbps 4.7 in 5.4 f2 6.1 ref 6.8}
+array set hi {ref 9.7 f2 10.4 in 11.1 vbps 11.8 legc 12.5 legp 13.2 ibn 13.9 vss 14.6}
+fet legp1 nfet 6 15 13.42 4.35 $lo(vss) $lo(ibn) $lo(legp)
+fet vrefsink1 nfet 6 15 29.8 4.35 $lo(vss) $lo(ibn) $lo(ref)
+fet c2_sink1 nfet 6 15 46.18 4.35 $lo(vss) $lo(ibn) $lo(f2)
+fet ibn1 nfet 6 15 62.56 4.35 $lo(vss) $lo(ibn) $lo(ibn)
+fet c1_sink1 nfet 6 15 78.94 4.35 $lo(vss) $lo(ibn) $lo(in)
+fet vrefsink3 nfet 6 15 95.32 4.35 $lo(vss) $lo(ibn) $lo(ref)
+fet legc1 nfet 6 15 111.7 4.35 $lo(vss) $lo(ibn) $lo(legc)
+fet legn1 nfet 6 15 128.08 4.35 $lo(vss) $lo(ibn) $lo(vbps)
+fet legn2 nfet 6 15 13.42 12.15 $hi(vbps) $hi(ibn) $hi(vss)
+fet legc2 nfet 6 15 29.8 12.15 $hi(legc) $hi(ibn) $hi(vss)
+fet vrefsink4 nfet 6 15 46.18 12.15 $hi(ref) $hi(ibn) $hi(vss)
+fet c1_sink2 nfet 6 15 62.56 12.15 $hi(in) $hi(ibn) $hi(vss)
+fet ibn2 nfet 6 15 78.94 12.15 $hi(ibn) $hi(ibn) $hi(vss)
+fet c2_sink2 nfet 6 15 95.32 12.15 $hi(f2) $hi(ibn) $hi(vss)
+fet vrefsink2 nfet 6 15 111.7 12.15 $hi(ref) $hi(ibn) $hi(vss)
+fet legp2 nfet 6 15 128.08 12.15 $hi(legp) $hi(ibn) $hi(vss)
+
+hwire m3 0.4 0 141.5 $lo(vss)
+span $lo(ibn) 13.42 128.08
+span $lo(legp) 21.065 110.16
+span $lo(legc) 116.92 119.345
+span $lo(vbps) 100.0 135.725
+span $lo(in) 72.4 86.585
+span $lo(f2) 53.825 71.6
+span $lo(ref) 37.445 102.965
+span $hi(ref) 38.535 104.055
+span $hi(f2) 71.6 87.675
+span $hi(in) 54.915 72.4
+span $hi(vbps) 5.775 100.0
+span $hi(legc) 22.155 116.92
+span $hi(legp) 110.16 120.435
+span $hi(ibn) 13.42 128.08
+hwire m3 0.4 0 141.5 $hi(vss)
+up 0.205 $lo(vss) $lo(vss)
+up 141.295 $lo(vss) $lo(vss)
+up 0.205 $hi(vss) $hi(vss)
+up 141.295 $hi(vss) $hi(vss)
+link 69.8 $lo(ibn) $hi(ibn)
+link 110.16 $lo(legp) $l(legp)
+via3 110.16 $hi(legp)
+link 116.92 $lo(legc) $l(legc)
+via3 116.92 $hi(legc)
+link 100.0 $lo(vbps) $v(vbpst)
+via3 100.0 $hi(vbps)
+via3 100.0 $v(vbps)
+ring 0 0 141.5 16.91
+
+# VBP UNITS
+# Follower sources common-centroid with the vbp diode pair, then the diode's cascode and the
+# vbpc diode
+array set b {vdd 81.1 vbp 81.8 src1 82.5 src2 83.2 srcp 83.9 vbpc 84.6 in 85.3 f2 86.0}
+fet c1_source1 pfet 12 15 10.07 86.62 $b(vdd) $b(vbp) $b(src1)
+fet c2_source1 pfet 12 15 26.81 86.62 $b(vdd) $b(vbp) $b(src2)
+fet diodep1 pfet 12 15 43.55 86.62 $b(vdd) $b(vbp) $b(srcp)
+fet diodep2 pfet 12 15 60.29 86.62 $b(srcp) $b(vbp) $b(vdd)
+fet c2_source2 pfet 12 15 77.03 86.62 $b(src2) $b(vbp) $b(vdd)
+fet c1_source2 pfet 12 15 93.77 86.62 $b(src1) $b(vbp) $b(vdd)
+fet cascp pfet 6 2 104.01 86.62 $b(srcp) $b(vbpc) $b(vbp)
+fet diodec pfet 2 20 116.75 86.62 $b(vbpc) $b(vbpc) $b(vdd)
+
+hwire m3 0.4 0 141.5 $b(vdd)
+hwire m3 0.4 0 141.5 $b(vbp)
+span $b(src1) 17.715 101.415
+span $b(src2) 34.455 117.2
+span $b(srcp) 51.195 102.865
+hwire m3 0.4 0 141.5 $b(vbpc)
+span $b(in) 16.0 72.4
+span $b(f2) 71.6 123.0
+nwell 0.8 80.12 127.62 93.12
+up 1.4 $b(vdd) $b(vdd)
+ring 0 78.21 141.5 94.93
+
+# CURRENT FOLLOWERS
+# Each follower's loop stays inside its own ring and runs to its compensation capacitor beside
+# it. The lead capacitor lies between the two followers, with f2 leaving it on the side of the
+# second, so neither loop node runs beside the other or beside f2.
+array set c {
+    vss 96.23 f 96.93 loop 98.33 z 99.03
+    vdd 103.13 zp 103.83 vbp 105.73 loopp 106.93 src 107.63 vddt 108.33 vbpc 109.98
 }
 
-# TERMINALS TO TRACKS
-foreach r [array names row_terminals] {
-    foreach terminal $row_terminals($r) {
-        lassign $terminal x kind y0 y1 net
-        set y [expr {$row_y($r) + $track($r,$net)}]
-        switch $kind {
-            strip {
-                set low [expr {$row_y($r) + $y0 + 0.2}]
-                set high [expr {$row_y($r) + $y1 - 0.2}]
-                set at [expr {min(max($y, $low), $high)}]
-                via1 $x $at
-                riser $x $at $y
-                via2 $x $y
-            }
-            pad {
-                set at [expr {$row_y($r) + $y0}]
-                rect m1 [expr {$x - 0.16}] [expr {$at - 0.25}] [expr {$x + 0.16}] [expr {$at + 0.16}]
-                via1 $x $at
-                riser $x $at $y
-                via2 $x $y
-            }
-            ring {
-                via1 $x $y
-                via2 $x $y
-            }
-            drop {
-                vwire m4 0.4 $x $y0 $y
-                via3 $x $y
-            }
-        }
-        set key $r,$net
-        if {![info exists track_x0($key)]} {
-            set track_x0($key) $x
-            set track_x1($key) $x
-        }
-        set track_x0($key) [expr {min($track_x0($key), $x)}]
-        set track_x1($key) [expr {max($track_x1($key), $x)}]
-    }
-}
+# first follower, in to z1
+fet c1_aux nfet 4 4 17.0 98.33 $c(vss) $c(f) $c(loop)
+fet c1_cg nfet 4 2 21.5 98.33 $c(f) $c(loop) $c(z)
+fet c1_auxload1 pfet 2 20 12.57 103.83 $c(vdd) $c(vbp) $c(loopp)
+fet c1_auxload2 pfet 2 20 12.57 107.63 $c(vddt) $c(vbp) $c(loopp)
+fet c1_casc pfet 6 2 25.31 105.83 $c(src) $c(vbpc) $c(zp)
 
-# TRACKS, TRUNKS AND SPINES
-foreach key [array names track_x0] {
-    lassign [split $key ,] r net
-    set y [expr {$row_y($r) + $track($r,$net)}]
-    set x0 $track_x0($key)
-    set x1 $track_x1($key)
-    if {[info exists trunk($net)]} {
-        set x0 [expr {min($x0, $trunk($net))}]
-        set x1 [expr {max($x1, $trunk($net))}]
-        via3 $trunk($net) $y
-    } elseif {[info exists spine($net)]} {
-        set x0 [expr {min($x0, $spine($net))}]
-        set x1 [expr {max($x1, $spine($net))}]
-        via3 $spine($net) $y
-        via4 $spine($net) $y
-    }
-    hwire m3 0.3 [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $y
-}
-foreach net [array names trunk] {
-    vwire m4 0.4 $trunk($net) [expr {$net_y0($net) - 0.3}] [expr {$net_y1($net) + 1.2}]
-}
+span $c(vss) 0.205 14.855
+span $c(f) 16.0 20.355
+span $c(loop) 19.145 21.5
+span $c(z) 22.645 23.6
+span $c(vdd) 1.4 2.9
+span $c(zp) 3.7 26.455
+span $c(vbp) 0.5 12.57
+span $c(loopp) 20.0 27.7
+span $c(src) 24.165 25.3
+span $c(vddt) 1.4 2.9
+span $c(vbpc) 1.3 25.31
+up 0.205 $c(vss) $c(vss)
+link 16.0 $c(f) $b(in)
+link 20.0 $c(loop) $c(loopp)
+link 23.6 $c(z) $c(zp)
+link 25.3 $c(src) $b(src1)
+nwell 0.8 102.33 27.18 109.33
+up 1.4 $c(vdd) $c(vdd)
+up 1.4 $c(vddt) $c(vddt)
+ring 0 94.52 28.0 111.34
+
+# second follower, f2 to z2, drawn mirrored with its well tap on the left
+fet c2_cg nfet 4 2 117.5 98.33 $c(z) $c(loop) $c(f)
+fet c2_aux nfet 4 4 122.0 98.33 $c(loop) $c(f) $c(vss)
+fet c2_auxload1 pfet 2 20 129.41 103.83 $c(loopp) $c(vbp) $c(vdd)
+fet c2_auxload2 pfet 2 20 129.41 107.63 $c(loopp) $c(vbp) $c(vddt)
+fet c2_casc pfet 6 2 116.67 105.83 $c(zp) $c(vbpc) $c(src)
+
+span $c(vss) 124.145 141.295
+span $c(f) 118.645 123.0
+span $c(loop) 117.5 119.855
+span $c(z) 116.0 116.355
+span $c(vdd) 114.3 139.555
+span $c(zp) 115.525 137.8
+span $c(vbp) 129.41 141.0
+span $c(loopp) 113.8 119.265
+span $c(src) 117.2 117.815
+span $c(vddt) 114.3 139.555
+span $c(vbpc) 116.67 140.2
+up 141.295 $c(vss) $c(vss)
+link 123.0 $c(f) $b(f2)
+link 118.3 $c(loop) $c(loopp)
+link 116.0 $c(z) $c(zp)
+link 117.2 $c(src) $b(src2)
+nwell 113.9 102.33 140.28 109.33
+up 114.3 $c(vdd) $c(vdd)
+up 114.3 $c(vddt) $c(vddt)
+ring 113.09 94.52 141.5 111.34
 
 # CAPACITORS
-capacitor lead $lead_side $lead_side $lead_x $lead_y
-capacitor comp1 14 14 $comp1_x $comp_y
-capacitor comp2 14 14 $comp2_x $comp_y
+# Each plate carries metal4 only on a narrow contact strip, because Magic counts metal4 over a
+# plate as capacitance to the metal3 below. Upper plates leave by short metal4 tabs.
 
-# C1 units reach up to a z1 strap above their row, C2 units down to a z2 strap below it
-set unit_height [cap_height $unit_l]
-for {set row 0} {$row < 3} {incr row} {
-    set y [expr {$array_y0 + $lane + $unit_height / 2.0 + $row * $unit_dy}]
-    set strap_a [expr {$y + $unit_height / 2.0 + 1.6}]
-    set strap_b [expr {$y - $unit_height / 2.0 - 1.6}]
-    set a_last -1e9
-    set b_first 1e9
-    for {set column 0} {$column < 4} {incr column} {
-        set x [expr {$array_x0 + $unit_dx / 2.0 + $column * $unit_dx}]
-        set which [lindex $pattern $row $column]
-        capacitor c${which}_${row}_$column $unit_w $unit_l $x $y
-        if {$which eq "a"} {
-            set a_last [expr {max($a_last, [tab $x $y $unit_dx $unit_height $strap_a])}]
-        } else {
-            set b_first [expr {min($b_first, [tab $x $y $unit_dx $unit_height $strap_b])}]
-        }
+# compensation capacitors, lower plates joined to the array's vss plate
+mim comp1 14 14 37.13 103.0 +5
+rect m4 27.5 106.73 30.0 107.13
+via3 27.7 $c(loopp)
+rect m3 29.2 110.0 45.06 125.0
+
+# The second one is flipped, so that its contact strip lies on the side of its follower and
+# its tab does not cross the lower plate's strip.
+mim comp2 14 14 104.27 103.0 +5
+select cell comp2
+sideways
+select clear
+rect m4 111.3 106.73 114.0 107.13
+via3 113.8 $c(loopp)
+rect m3 96.34 110.0 112.2 125.0
+
+# lead capacitor, z1 above, f2 below and out along its right edge
+mim lead 27.5 27.5 60.98 108.65 5
+rect m4 59.6 121.4 60.9 123.5
+vwire m4 0.4 75.4 85.8 96.0
+via3 75.4 $b(f2)
+
+# integrating capacitors
+# Three rows of four units, point-symmetric. The straps between rows alternate between z1 (to
+# the left) and z2 (to the right), so no strap carries both nets and each unit's tab reaches the
+# strap on its own side.
+set units {
+    c1a 22.96 138.95 down  c2a 54.82 138.95 up    c1b 86.68 138.95 down  c2b 118.54 138.95 up
+    c1c 22.96 168.85 up    c2c 54.82 168.85 down  c2d 86.68 168.85 down  c1d 118.54 168.85 up
+    c2e 22.96 198.75 up    c1e 54.82 198.75 down  c2f 86.68 198.75 up    c1f 118.54 198.75 down
+}
+foreach {name x y side} $units {
+    mim $name 30 27.5 $x $y 3
+    # tab on the contact strip, 0.9 um wide and 0.73 um left of the cell centre
+    set left [expr {$x - 1.18}]
+    set right [expr {$x - 0.28}]
+    if {$side eq "down"} {
+        rect m4 $left [expr {$y - 15.75}] $right [expr {$y - 13.15}]
+    } else {
+        rect m4 $left [expr {$y + 13.15}] $right [expr {$y + 15.75}]
     }
-    hwire m5 1.6 [expr {$spine(z1) - 1.0}] [expr {$a_last + 0.8}] $strap_a
-    hwire m5 1.6 [expr {$b_first - 0.8}] [expr {$spine(z2) + 1.0}] $strap_b
-    set top_a $strap_a
-    set top_b $strap_b
 }
+rect m4 3.5 123.0 86.6 124.4 ;# z1
+rect m4 53.4 153.2 138.0 154.6 ;# z2
+rect m4 3.5 183.1 118.5 184.5 ;# z1
+rect m4 21.5 213.0 138.0 214.4 ;# z2
 
-# One lower plate for the array and both compensation capacitors, all on vss
-rect m3 $array_x0 $array_y0 [expr {$array_x0 + $array_width}] $array_y1
-foreach x [list $comp1_x $comp2_x] {
-    rect m3 [expr {$x - $comp_width / 2.0}] [expr {$comp_y + $comp_height / 2.0 - 0.1}] \
-        [expr {$x + $comp_width / 2.0}] [expr {$array_y0 + 0.1}]
-}
+# The lower plates join across each lane only beyond the end of its strap, which keeps metal3
+# from under z1 and z2. A bar takes them to the first follower's ring.
+rect m3 87.0 123.4 134.47 125.0
+rect m3 7.03 152.9 53.0 154.9
+rect m3 118.9 182.8 134.47 184.8
+up 10.0 111.135 111.135
+rect m3 9.5 110.9 10.5 125.0
 
-# Lead capacitor to z1
-set x [tab $lead_x $lead_y $lead_width $lead_height]
-hwire m5 1.6 [expr {$spine(z1) - 1.0}] [expr {$x + 0.8}] $lead_y
+# TRUNKS
+# z1 and z2 spines at the edges, the bias lines beside them, f2, in and vref down the middle
+vwire m4 0.4 3.7 22.5 184.5
+foreach y [list $q(z1) $q(in) $ota(in) $c(zp)] { via3 3.7 $y }
+vwire m4 0.4 137.8 75.0 214.4
+foreach y [list $ota(in) $c(zp)] { via3 137.8 $y }
 
-# Spines
-vwire m5 2.0 $spine(z1) [expr {$net_y0(z1) - 2.0}] [expr {$top_a + 0.8}]
-vwire m5 2.0 $spine(z2) [expr {$net_y0(z2) - 2.0}] [expr {$top_b + 0.8}]
+vwire m4 0.4 0.5 35.5 105.93 ;# vbp
+foreach y [list $q(vbp) $ota(vbp) $b(vbp) $c(vbp)] { via3 0.5 $y }
+vwire m4 0.4 1.3 31.3 110.18 ;# vbpc
+foreach y [list $q(vbpc) $b(vbpc) $c(vbpc)] { via3 1.3 $y }
+vwire m4 0.4 2.1 18.3 49.7 ;# vbnc
+foreach y [list $v(vbnc) $ota(vbnc)] { via3 2.1 $y }
+vwire m4 0.4 2.9 27.25 108.53 ;# vdd
+foreach y [list $q(vdd) $q(vddt) $ota(vddt) $b(vdd) $c(vdd) $c(vddt)] { via3 2.9 $y }
+
+vwire m4 0.4 138.6 67.9 108.53 ;# vdd
+foreach y [list $ota(vddt) $b(vdd) $c(vdd) $c(vddt)] { via3 138.6 $y }
+vwire m4 0.4 140.2 20.4 110.18 ;# vbpc
+foreach y [list $l(vbpc) $b(vbpc) $c(vbpc)] { via3 140.2 $y }
+vwire m4 0.4 141.0 19.0 105.93 ;# vbp
+foreach y [list $l(vbp) $ota(vbp) $b(vbp) $c(vbp)] { via3 141.0 $y }
+
+vwire m4 0.4 70.8 6.6 55.85 ;# vref
+foreach y [list $lo(ref) $hi(ref) $q(ref) $ota(ref)] { via3 70.8 $y }
+vwire m4 0.4 71.6 5.9 86.2 ;# f2
+foreach y [list $lo(f2) $hi(f2) $ota(xp) $b(f2)] { via3 71.6 $y }
+vwire m4 0.4 72.4 5.2 85.5 ;# in
+foreach y [list $lo(in) $hi(in) $ota(xn) $b(in)] { via3 72.4 $y }
 
 # LABELS
-proc pin {net layer x y} {
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    label $net c $layer
-}
-set index 1
-foreach net $ports {
-    pin $net m4 $trunk($net) [expr {$net_y1($net) + 0.8}]
-    port make $index
-    incr index
-}
-pin z1 m5 $spine(z1) [expr {$net_y0(z1) - 1.5}]
-pin z2 m5 $spine(z2) [expr {$net_y0(z2) - 1.5}]
-pin f2 m4 $trunk(f2) [expr {$net_y1(f2) + 0.8}]
+pin in m4 72.4 60.0 1
+pin bp m3 30.0 $q(bp) 2
+pin lp m3 100.5 $ota(xp) 3
+pin bpq m3 30.5 $ota(xn) 4
+pin ibn m3 40.0 $lo(ibn) 5
+pin vref m4 70.8 40.0 6
+pin vdd m3 50.0 $b(vdd) 7
+pin vss m3 50.0 $lo(vss) 8
+pin z1 m4 3.7 100.0
+pin z2 m4 137.8 100.0
+pin f2 m4 75.4 90.0
 
-# OUTPUT
-select top cell
-save biquad_core
-gds write biquad_core.gds
-quit -noprompt
+finish biquad_core
