@@ -45,7 +45,7 @@ iinj2i 0 j2i dc 0 ac 1
 .subckt f1load f vcm vref vbp vbnc vdd
 cin f 0 1p
 rin f vcm 100meg
-cwire_in f 0 44f
+cwire_in f 0 51f
 cwire_flag f 0 5f
 xreplica vdd f 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its drain det sits within mV of vdd
 xota vref vref tie f vbp vbnc vdd 0 ota
@@ -55,8 +55,8 @@ xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * F2: OTA1 X+ ON F, THE LEAD CAPACITOR TO Z1 (AC GROUND HERE)
 .subckt f2load f vref vbp vbnc vdd
-cwire_f2 f 0 156f
-xclead vref f sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+cwire_f2 f 0 80f
+xclead vref f sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xota vref vref f tie vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,12 +65,14 @@ xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * WIRE LOADS
 * The follower cells lost their estimated loads when the core was drawn. The loads on f in
 * f1load and f2load and the ones below come from the extracted core (signoff extract), as the
-* total capacitance on in, f2 and each follower's loop node. A loop load sits on the aux-amp
-* side of its break.
-cwire_a1v a1v 0 71f
-cwire_a1i a1i 0 71f
-cwire_a2v a2v 0 54f
-cwire_a2i a2i 0 54f
+* total capacitance on in, f2 and each follower's loop node, couplings included. The two loop
+* nodes lie in rings of their own on either side of the lead capacitor and do not couple, and
+* f2 couples only to the second loop node (1.2 fF, its own aux gate). A loop load sits on the
+* aux-amp side of its break.
+cwire_a1v a1v 0 9.2f
+cwire_a1i a1i 0 9.2f
+cwire_a2v a2v 0 9.6f
+cwire_a2i a2i 0 9.6f
 
 xlines1v ibn1v vbp1v vbpc1v vbnc1v vref vdd lines
 xcf1v f1v vref a1v g1v ibn1v vbp1v vbpc1v vdd 0 cf

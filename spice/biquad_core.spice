@@ -12,7 +12,9 @@ xgmq z1 vref bp z1 vbp vbnc vbpc vdd vss gm_q
 * PHASE LEAD
 * The mirror poles of OTA1 and OTA2 lag about 3 degrees each at f0, which lifts Q by a
 * quarter. A capacitor from z1 to f2 adds a lead of Cff/C1 at f0 at every code, cancelling it.
-xclead z1 f2 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5 ; 1.41 pF
+* It is sized on the extracted core, whose wiring on the mirror nodes adds lag that the
+* schematic lacks (Q 2.39 at code 31 at ff_hot with 1.41 pF, 2.34 with 1.52 pF).
+xclead z1 f2 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 ; 1.52 pF
 
 * INTEGRATING CAPACITORS
 * Six 30 x 27.5 um units make 10.0 pF at nominal.

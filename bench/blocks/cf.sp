@@ -51,7 +51,7 @@ cwire_src xcf.src 0 {cwire_src1}
 .subckt follower2 f z vref vdd params: scale=4
 xlines ibn vbp vbpc vbnc vcm vcm_quiet vref vdd lines scale={scale}
 cwire_f2 f 0 {cwire_f2}
-xclead vref f sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xclead vref f sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xota vref vref f tie vbp vbnc vdd 0 ota
 itie vdd tie 3n
 xtie tie tie 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,7 +76,7 @@ cwire_src xcf.src 0 {cwire_src1}
 .subckt quiet2 f z vref vdd params: scale=4
 xlines ibn vbp vbpc vbnc vcm vcm_quiet vref vdd lines scale={scale}
 cwire_f2 f 0 {cwire_f2}
-xclead vref f sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xclead vref f sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xcf f z loop loop ibn vbp vbpc vdd 0 cf
 cwire_loop loop 0 {cwire_loop2}
 cwire_src xcf.src 0 {cwire_src2}

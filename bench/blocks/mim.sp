@@ -4,7 +4,7 @@ vtest top 0 dc {vdd/2} ac 1
 vunit top unit 0
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5
 vlead top lead 0
-xlead lead 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xlead lead 0 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 vcomp top comp 0
 xcomp comp 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 vsmall top small 0

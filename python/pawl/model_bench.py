@@ -176,7 +176,7 @@ class Runner:
 # BLOCK FIGURES
 def mim_capacitance(run):
     """C = ca (w + d)(l + d) fitted to the measured units, for any MIM of the netlist (F)."""
-    sizes = {"unit": (30, 27.5), "lead": (26.5, 26.5), "comp": (14, 14), "small": (4, 4)}
+    sizes = {"unit": (30, 27.5), "lead": (27.5, 27.5), "comp": (14, 14), "small": (4, 4)}
     measured = [(w, l, run.figure(f"c_{name}_ff") * 1e-15) for name, (w, l) in sizes.items()]
     best = None
     for d in np.linspace(-1, 1, 2001):
