@@ -2,7 +2,7 @@
 """Type out the table of results of the README and the datasheet from a signoff run's spec/values.csv.
 
 A second values.csv, from `signoff sim ... --schematic`, adds the schematic figure of each row
-that it holds beside the figure on the extracted core. The model's figures come from the model
+that it holds beside the figure on the extracted cells. The model's figures come from the model
 bench's logs in the same run. With --runs the table names the run behind each column.
 """
 
@@ -20,10 +20,18 @@ from pawl.post import printed  # noqa: E402
 # Benches that simulate no drawn cell: the follower loop takes the core's cells as schematics.
 SCHEMATIC_BENCHES = {"loop"}
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SHORT_NAMES = {"biquad_core": "core"}
 
 # Rows that the model predicts, and the figure its bench prints for each
 MODEL_FIGURES = {"f0": "f0_model_hz", "q": "q_model", "dynamic_range": "dr_model_db",
                  "dynamic_range_stretch": "dr_model_db"}
+
+
+def extracted_source():
+    """'extracted core and rectifier' for the drawn cells of the channel's configuration."""
+    cells = tomllib.loads((ROOT / "signoff/cells/channel.toml").read_text()).get("cell", [])
+    drawn = [SHORT_NAMES.get(cell["name"], cell["name"]) for cell in cells if cell.get("layout")]
+    return "extracted " + " and ".join(drawn) if drawn else "schematic"
 
 
 def rows():
@@ -86,6 +94,7 @@ def main(values_path, schematic_path=None, runs=None):
     schematic = read_values(schematic_path) if schematic_path else {}
     predicted = model_values(Path(values_path).parent)
     pending = (ROOT / "signoff/pending").read_text()
+    extracted = extracted_source()
     header = "| row | limit | source | tt | worst (where) | schematic tt, worst | model tt, worst | status |"
     if runs:
         header += " run |"
@@ -93,7 +102,7 @@ def main(values_path, schematic_path=None, runs=None):
     print("|---" * (header.count("|") - 1) + "|")
     for row in rows():
         bench = row["figure"].split(".")[0]
-        source = "model" if bench == "model" else "schematic" if bench in SCHEMATIC_BENCHES else "extracted core"
+        source = "model" if bench == "model" else "schematic" if bench in SCHEMATIC_BENCHES else extracted
         found = values.get(row["name"], [])
         typ, worst = summary(row, found)
         beside = ""
