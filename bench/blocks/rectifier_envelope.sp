@@ -3,6 +3,7 @@
 .include $ROOT/bench/reference.spice
 
 .param bp_level=0.40 code=4
+.csparam code={code}
 .option gmin=1e-15
 
 * SUPPLY AND BIAS
@@ -48,16 +49,43 @@ set noaskquit
 save i(vin) i(venv) v(in)
 
 * OPERATING POINT AT THE NULL
-* The class-A limit is the sink current at in, which a positive input peak cannot exceed.
 op
 let null_pa = i(vin)*1e12
-let class_a = @m.xrectifier.xsink1.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink2.msky130_fd_pr__nfet_01v8[id] + @m.xrectifier.xsink3.msky130_fd_pr__nfet_01v8[id]
-let excess = 12*@m.xrectifier.xsink_excess1.msky130_fd_pr__nfet_01v8[id]
-let class_a_na = (class_a + excess)*1e9
 let vin_v = v(in)
 echo "null_pa = $&null_pa"
-echo "class_a_na = $&class_a_na"
 echo "vin_quiescent_v = $&vin_v"
+
+* CLASS-A LIMIT
+* The sinks at in take at most the class-A current, which a positive input peak cannot exceed.
+* Beyond it the follower is off and in leaves its regulated level. The limit is read at the
+* ports, because the drawn cell's extraction renames its devices. The null is shorted for the
+* sweeps, since it would cancel a DC input. A coarse sweep finds the knee and a fine one
+* places it, because every point past the knee costs a gmin stepping.
+alter rnull = 1
+alter vunit dc = 1
+let lifted = vin_v + 0.05
+set lifted = "$&lifted"
+let top = (2*code + 6)*1e-9
+dc vpeak 0 $&top 0.5e-9
+let coarse = -1
+meas dc coarse when v(in)=$lifted rise=1
+if coarse < 0
+  echo "error: in never left its level up to $&top A"
+  quit 1
+end
+let from = coarse - 0.5e-9
+let to = coarse + 0.5e-9
+dc vpeak $&from $&to 0.05e-9
+let class_a = -1
+meas dc class_a when v(in)=$lifted rise=1
+if class_a < 0
+  echo "error: fine sweep lost the knee near $&coarse A"
+  quit 1
+end
+let class_a_na = class_a*1e9
+echo "class_a_na = $&class_a_na"
+alter rnull = 1e15
+alter vunit dc = 0
 
 * STAIRCASES
 * One transient for each frequency. Each peak holds for its settling periods, at least the time
