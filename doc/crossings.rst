@@ -8,14 +8,12 @@ corner holds, and the channel was run at code 1 over the mismatch seeds. Neither
 CI. Both use bench/crossings.toml, which includes the channel's configuration, so every row whose
 bench runs there is judged at each crossing as well.
 
-The crossings below come from the run of ``make crossings`` on 2026-12-25 on the netlists of the
-commit that added the code-scaled rectifier legs, the park at code 0 and the overload flag, with
-the drawn core extracted. The servo_pm column comes from a second run of the servo_loop bench at
-the eight crossings after its operating point was given a start near vref (see below). Every row
-is met at every crossing. The code-1 run over the seeds was not run again for this step, so its
-figures further below are from the netlists before it.
-The wake, overload and burst benches of this step are not in this run, so their rows are shown
-at the three sign-off corners only.
+The crossings below come from the run of ``make crossings`` on 2026-12-25 (455 s on 8 cores) on
+the netlists of the commit that drew the rectifier and redrew the core, both extracted, the same
+commit as run D of the README. Every row is met at every crossing. The code-1 run over the seeds
+was not run again for this step, so its figures further below are from the netlists before the
+redraw. The wake, overload and burst benches are not in this run, so their rows are shown at the
+three sign-off corners only.
 
 Crossings
 ---------
@@ -84,69 +82,69 @@ servo rows run at their codes, given after the figure.
      - small_step (pA), code 4, 31
      - servo_pm (deg), code 1, 4, 31
    * - ss_1v62_70c
-     - 830.4
-     - 2.051
-     - 60.4
-     - 13.66
-     - 13.9, 16.2
-     - 62.5, 57.2
-     - 84.9, 75.8, 78.0
-   * - ss_1v98_0c
-     - 834.3
-     - 2.056
-     - 58.8
-     - 14.81
-     - 11.4, 11.4
-     - 63.1, 57.7
-     - 86.2, 78.9, 80.9
-   * - ff_1v62_0c
-     - 1007.7
-     - 2.179
-     - 57.8
-     - 13.62
-     - 11.0, 11.0
-     - 67.3, 62.0
-     - 85.3, 76.2, 77.8
-   * - ff_1v62_70c
-     - 1046.6
-     - 2.174
-     - 59.5
-     - 10.65
-     - 14.3, 16.9
-     - 67.2, 60.1
-     - 84.3, 74.0, 76.4
-   * - sf
-     - 929.4
-     - 2.110
-     - 60.1
-     - 13.93
-     - 11.9, 11.9
-     - 64.9, 58.6
-     - 85.2, 75.9, 77.4
-   * - fs
-     - 930.7
-     - 2.105
+     - 858.6
+     - 2.009
      - 58.1
-     - 14.25
+     - 13.64
+     - 14.1, 16.4
+     - 61.1, 56.0
+     - 84.6, 74.9, 77.3
+   * - ss_1v98_0c
+     - 862.8
+     - 2.018
+     - 56.4
+     - 14.21
+     - 11.4, 11.3
+     - 61.4, 55.7
+     - 85.8, 78.0, 80.3
+   * - ff_1v62_0c
+     - 1054.8
+     - 2.140
+     - 55.2
+     - 12.87
+     - 11.0, 11.0
+     - 66.0, 59.7
+     - 84.9, 75.1, 77.0
+   * - ff_1v62_70c
+     - 1095.1
+     - 2.134
+     - 56.9
+     - 10.37
+     - 14.4, 17.1
+     - 65.9, 56.3
+     - 84.0, 72.9, 75.6
+   * - sf
+     - 966.7
+     - 2.068
+     - 57.6
+     - 13.30
+     - 11.9, 11.9
+     - 63.6, 56.4
+     - 84.8, 74.9, 76.5
+   * - fs
+     - 967.8
+     - 2.064
+     - 55.6
+     - 13.41
      - 12.1, 12.1
-     - 64.7, 59.3
-     - 85.2, 75.9, 76.8
+     - 63.3, 56.9
+     - 84.7, 74.8, 76.0
    * - ss_cap_low
-     - 998.9
-     - 2.182
-     - 58.5
-     - 13.66
-     - 11.0, 10.9
-     - 67.4, 60.4
-     - 85.2, 75.8, 77.7
+     - 1045.7
+     - 2.145
+     - 55.8
+     - 13.17
+     - 11.0, 11.0
+     - 66.1, 58.3
+     - 84.6, 74.7, 77.0
    * - ff_cap_high
-     - 867.1
-     - 2.058
-     - 59.8
-     - 12.31
-     - 16.0, 18.8
-     - 62.4, 58.1
-     - 85.5, 77.2, 79.5
+     - 896.2
+     - 2.013
+     - 57.5
+     - 10.55
+     - 15.3, 18.2
+     - 61.1, 56.1
+     - 85.2, 76.3, 78.8
 
 The channel's envelope, its THD at code 4 and at code 31, and the rectifier's follower loop at
 the crossings (channel, thd and rectifier_loop benches). thd_code31 is 7.75 nA at code 31.
@@ -162,61 +160,61 @@ the crossings (channel, thd and rectifier_loop benches). thd_code31 is 7.75 nA a
      - thd_code31 (dB)
      - rectifier_pm (deg), code 1, 4, 31
    * - ss_1v62_70c
-     - 0.629
-     - 18.7
-     - 1.002
-     - -37.5
-     - -36.7
-     - 66.3, 66.1, 80.3
+     - 0.616
+     - 18.8
+     - 1.000
+     - -37.7
+     - -37.2
+     - 68.4, 68.1, 82.6
    * - ss_1v98_0c
-     - 0.626
-     - 18.6
-     - 1.012
-     - -35.1
-     - -33.9
-     - 64.1, 63.9, 78.8
-   * - ff_1v62_0c
-     - 0.657
-     - 19.5
+     - 0.612
+     - 18.7
      - 1.006
-     - -33.0
-     - -31.4
-     - 61.8, 61.6, 77.5
-   * - ff_1v62_70c
-     - 0.671
-     - 19.7
-     - 1.002
-     - -36.2
-     - -34.3
-     - 63.8, 63.5, 79.0
-   * - sf
-     - 0.646
-     - 19.1
-     - 1.005
      - -35.4
-     - -33.8
-     - 64.3, 64.0, 78.8
-   * - fs
-     - 0.643
-     - 19.1
-     - 1.004
-     - -35.5
-     - -33.9
-     - 63.2, 63.0, 78.7
-   * - ss_cap_low
-     - 0.657
+     - -34.5
+     - 66.3, 66.1, 81.5
+   * - ff_1v62_0c
+     - 0.646
      - 19.7
-     - 1.005
-     - -32.8
-     - -31.3
-     - 60.4, 60.2, 76.8
+     - 1.004
+     - -33.2
+     - -31.8
+     - 64.5, 64.3, 80.6
+   * - ff_1v62_70c
+     - 0.659
+     - 20.0
+     - 0.999
+     - -36.3
+     - -34.7
+     - 66.3, 66.1, 81.8
+   * - sf
+     - 0.633
+     - 19.3
+     - 1.003
+     - -35.6
+     - -34.3
+     - 66.5, 66.2, 81.5
+   * - fs
+     - 0.632
+     - 19.3
+     - 1.002
+     - -35.7
+     - -34.4
+     - 65.7, 65.5, 81.6
+   * - ss_cap_low
+     - 0.646
+     - 19.9
+     - 1.002
+     - -32.9
+     - -31.7
+     - 63.5, 63.3, 80.2
    * - ff_cap_high
-     - 0.630
-     - 18.5
-     - 1.005
-     - -38.2
-     - -36.6
-     - 67.1, 66.8, 80.6
+     - 0.618
+     - 18.6
+     - 1.003
+     - -38.4
+     - -37.2
+     - 68.9, 68.6, 82.8
 
 Block benches at the crossings, which carry no row of their own: the core alone (bench/core.sp,
 Q with an ideal vref), the follower's tracking at 4 kHz (bench/blocks/cf.sp), the gm ratio of OTA
@@ -235,72 +233,72 @@ and the rectifier alone (bench/blocks/rectifier.sp).
      - rect_ratio
      - half-wave match (%)
    * - ss_1v62_70c
-     - 2.041
+     - 2.008
      - 1.070
      - 1.998
      - 5.148
      - 0.476
-     - 0.993
-     - 0.5
+     - 0.992
+     - 0.2
    * - ss_1v98_0c
-     - 2.044
+     - 2.012
      - 1.068
      - 1.989
      - 4.097
      - 0.378
-     - 1.000
-     - 6.7
+     - 0.994
+     - 7.0
    * - ff_1v62_0c
-     - 2.169
+     - 2.139
      - 1.060
      - 1.993
      - 4.096
      - 0.358
-     - 0.994
+     - 0.993
      - 4.3
    * - ff_1v62_70c
-     - 2.166
+     - 2.136
      - 1.062
      - 2.001
      - 5.148
      - 0.458
-     - 0.995
-     - -1.8
+     - 0.993
+     - -2.1
    * - sf
-     - 2.102
+     - 2.070
      - 1.067
      - 1.997
      - 4.501
      - 0.400
-     - 0.995
-     - 4.6
+     - 0.993
+     - 4.5
    * - fs
-     - 2.097
+     - 2.066
      - 1.063
      - 1.991
      - 4.501
      - 0.414
-     - 0.994
-     - 5.8
+     - 0.993
+     - 6.0
    * - ss_cap_low
-     - 2.176
+     - 2.146
      - 1.062
      - 1.989
      - 4.096
      - 0.374
-     - 0.992
-     - 3.6
+     - 0.991
+     - 3.7
    * - ff_cap_high
-     - 2.037
+     - 2.004
      - 1.068
      - 2.001
      - 5.150
      - 0.461
-     - 0.997
-     - 0.2
+     - 0.995
+     - -0.3
 
-Three things were mended on the way, and each is in the design failure notes (Whole code
-range). The channel and thd benches joined this run in this step. At the two crossings with the
+In the run before the redraw three things were mended, and each is in the design failure notes
+(Whole code range). The channel and thd benches joined the run then. At the two crossings with the
 MIM low, 0 C and 1.62 V, the rectifier's input follower had oscillated near 20 kHz (envelope 0.80
 and 0.84 nA, ratio 1.23 and 1.30) until its aux input device was made small. Those two crossings
 are kept in CI as signoff/channel_crossings.toml (the channel bench's envelope and ratio and the
@@ -310,9 +308,14 @@ to find its operating point at ss with 1.98 V and 0 C and fell back on a transie
 integrator at a rail, so it now starts the search with int near vref and fails when int is not
 within 0.1 V of vref.
 
-The worst margins left are thd_code31 with the MIM low, 0 C and 1.62 V (-31.4 dB at ff_1v62_0c and
--31.3 dB at ss_cap_low against -30 dB), startup at ss with 1.98 V and 0 C (14.8 ms against 20 ms), and the
-idle envelope at ff with cap high, code 31 (18.8 pA against 25 pA).
+The worst margins left are thd_code31 with the MIM low, 0 C and 1.62 V (-31.8 dB at ff_1v62_0c and
+-31.7 dB at ss_cap_low against -30 dB), startup at ss with 1.98 V and 0 C (14.2 ms against 20 ms),
+the idle envelope at ff with cap high, code 31 (18.2 pA against 25 pA), and the step at code 31 at
+ss with 1.98 V and 0 C (55.7 pA against 50.96 pA). Against the run before the redraw, f0 rose by 3
+to 5% at every crossing (mostly the MIM contact strips), and the follower margin fell by 2 to 3
+degrees (55.2 degrees at ff_1v62_0c). The loop nodes now carry 9 fF of wiring instead of 54 to
+71 fF, which moves the loop's unity gain up towards its second pole; no run has separated that
+from the other changes of the redraw.
 
 Code 1 over the seeds
 ---------------------

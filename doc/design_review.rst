@@ -208,25 +208,33 @@ planned.
        below, although the plate lies between them. z1 carries 555 fF to vss, 435 fF of it this
        artefact, and the core reads 947 Hz at tt against 987 Hz without it.
      - eats f0 margin at ss_cold
-     - Metal4 only over each plate's contact strip.
-     - planned: the f0 rows on the redrawn core
+     - Metal4 only over each plate's contact strip, 3% of the plate's width on the array's
+       units and 5% on the lead and compensation capacitors.
+     - f0 rows on the redrawn core: 967.3 Hz at tt and 824.4 Hz at ss_cold in run D of the
+       README, against 930.1 and 797.2 Hz before. The extraction still counts about 12.5 fF on
+       each of z1 and z2 (design failures, Layout).
    * - R15
      - layout/biquad_core.tcl computes its layout (a row placer, track assignment, left-edge
        packing and a search for a free riser), so no wire is written down.
      - breaks the layout rule
      - A script that places every device and draws every wire at written coordinates.
-     - planned: the redrawn core, its DRC and LVS
+     - layout/biquad_core.tcl and layout/rectifier.tcl, with DRC, LVS and their rows in
+       signoff/biquad_core.toml and signoff/rectifier.toml (SIGNOFF PASS in run D)
    * - R16
      - The two follower loop nodes couple by 17.5 fF and f2 couples to the first by 13.6 fF, which
        the loop bench lumps to vss.
      - minor
-     - A vss line between them, and the loop bench's loads taken from the extraction.
-     - planned: follower_pm on the redrawn core
+     - The two loop nodes lie in vss rings of their own on either side of the lead capacitor,
+       about 85 µm apart, and the loop bench's loads come from the new extraction.
+     - follower_pm on the redrawn core: 56.6 degrees at tt and at ss_cold in run D. The
+       extraction finds no capacitance between the two loop nodes or between f2 and the
+       first, and 1.2 fF from f2 to the second (its own aux gate).
    * - R17
      - The follower sinks are single units either side of their reference, not common-centroid.
      - minor
-     - Sinks common-centroid with their reference.
-     - planned: thd_mismatch on the redrawn core
+     - Each vbn unit is two 6/15 halves, and the sixteen halves of the core stand
+       point-symmetric in two rows of eight, so every copy is common-centroid with the diode.
+     - thd_mismatch on the redrawn core: worst -32.8 dB over the 10 seeds in run D, as before
    * - R18
      - Code 31, tt. The rectifier's input follower ran on the fixed irect leg, so its three-unit
        class-A sink (3.3 nA) capped bp, and the aux amp's 80 µm² gate hung on bp. The input peak
@@ -236,7 +244,7 @@ planned.
        added units. The aux input is 10 µm². The aux amp stays on the fixed leg, because its
        scaled current left the common-gate device no drain voltage at ff, 1.62 V and 70 C
        (design failures, Whole code range).
-     - own row thd_code31 at every corner (-33.8 dB at tt, -33.6 dB at ss_cold in run C of the
+     - own row thd_code31 at every corner (-34.3 dB at tt, -34.2 dB at ss_cold in run D of the
        README). `make fullscale` at codes 1, 2, 4, 8, 16, 24 and 31 (doc/fullscale_tt.csv).
    * - R19
      - Code 0, 40 ms transient: idle envelope 56.9 pA at ff_hot, 12.9 pA at tt, and 16.6 nA of
@@ -274,7 +282,7 @@ planned.
      - a stability row was missing
      - A loop bench of the follower in the channel, opened between its aux amp and the
        common-gate device, with bp's real load.
-     - own row rectifier_pm at codes 1, 4 and 31 at every corner (63.1 to 78.7 degrees in run C)
+     - own row rectifier_pm at codes 1, 4 and 31 at every corner (65.7 to 81.7 degrees in run D)
    * - R24
      - Crossings with the MIM low, 0 C and 1.62 V (ss and ff), 1 nA at f0. The envelope read 0.80
        and 0.84 nA and the rectifier ratio 1.23 and 1.30, from an oscillation near 20 kHz.

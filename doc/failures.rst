@@ -64,6 +64,11 @@ Filter core
   vbnc was fed from vbp through a vbpc cascode while the vbp and vbpc legs were cascoded from
   vbnc, so the all-off state was stable. The vbnc stack now has its own plain turnaround
   off ibn (+1 I_B), and the channel settles in 9 to 14 ms.
+- On the redrawn core, whose extraction no longer counts metal4 over the plates, q_code31 read
+  2.388 at ff_hot against 2.4. The old artefact had lifted the lead capacitor's share of C1 as
+  well (1.41 pF plus 4% and 63 fF of z1 to f2 wiring, over 10.55 pF), while the wiring on the
+  OTA mirror nodes, which the schematic lacks, still adds lag. The lead capacitor is 1.52 pF
+  now (27.5 um square), and q_code31 reads 2.338 there (signoff sim codes at ff_hot).
 
 Channel
 -------
@@ -87,35 +92,68 @@ Channel
 Layout
 ------
 
-Figures come from layout/biquad_core.tcl built by make layout, Magic's full DRC rules, and the
-extraction that signoff writes for the core.
+Figures come from layout/biquad_core.tcl and layout/rectifier.tcl built by make layout, Magic's
+full DRC rules, the kit's KLayout deck, and the extraction that signoff writes for each cell.
 
 - The first drawing came out at twice its size, with hundreds of DRC errors between the drawn
   wiring and the kit's devices. Magic reads bare box coordinates in lambda (10 nm), while it
-  reports them in its internal unit (5 nm). The script now sets snap internal before drawing.
+  reports them in its internal unit (5 nm). The scripts set snap internal before drawing.
 - A second run in the same folder loaded the cell saved by the first, whose device cells were
-  not saved with it. make layout now starts Magic in an empty build/layout.
+  not saved with it. make layout starts Magic in an empty folder for each cell.
 - Metal2 spacing errors (met2.2) at every short riser. A via1 pad of 0.32 um and a via2 pad of
   0.37 um a fraction of a micron apart left notches. Risers are drawn as wide as the via2 pad.
 - Magic refuses a via4 over a MIM capacitor's contact. A metal4 tab carries each upper plate
-  out to its via4.
+  out beside the plate.
 - Pfets more than 15 um from an n-tap (LU.3) in the long rows of 12/15 units, whose wells had
-  a tap at one end only. Every n-well now has taps on three sides.
-- The metal5 straps ran across the capacitor units and coupled z1 and z2 by 84 fF. They run in
-  lanes between the unit rows now (19 fF).
+  a tap at one end only. Every n-well has taps on three sides.
+- The metal5 straps ran across the capacitor units and coupled z1 and z2 by 84 fF. The
+  redrawn core has no metal5. Its metal4 straps run in the lanes between the unit rows and
+  alternate between z1 and z2, so no strap passes the other net's units (z1 to z2 0.6 fF).
 - The OTA mirror nodes (d1, d2, p1, p2) carried 35 to 70 fF, because every net on two rows
   was taken to a trunk beside the rows. The core's Q read 2.13 at tt against 2.03 with those
-  loads removed. Block nets now get a metal4 riser next to their own terminals (d1 and d2 about
-  50 fF, p1 and p2 15 to 20 fF), and Q reads 2.10.
-- Not mended: Magic counts the metal4 over each MIM capacitor's plate as overlap capacitance to
-  the metal3 below, although the capacitor's own top plate lies between them. This adds about
-  0.4 pF to each of C1 and C2 and about 4% to the lead and compensation capacitors. At tt the
-  extracted core reads f0 = 947 Hz, 995 Hz with the loads from z1 and z2 to vss taken out, and
-  1001 Hz on its schematic. The extraction is the sign-off netlist, so every figure of the
-  drawn core carries this error.
+  loads removed. In the redrawn core each OTA is one tile with its mirror nodes inside it (d1
+  and d2 42 to 44 fF, most of it inside the pair, p1 and p2 14 to 17 fF, t1 and t2 about 4 fF).
+- Magic counts the metal4 over each MIM capacitor's plate as overlap capacitance to the metal3
+  below, although the capacitor's own top plate lies between them. With the kit generator's
+  full contact this added about 0.4 pF to each of C1 and C2 and about 4% to the lead and
+  compensation capacitors, and the first drawn core read f0 = 947 Hz at tt against 1001 Hz on
+  its schematic. Each plate now carries metal4 only over a contact strip of 3% of its width
+  (5% on the lead and compensation capacitors). A rebuild with 10% moved z1 by 28.6 fF for
+  336 um² more strip, 85 aF/um², so the extraction still counts about 12.5 fF on each of z1
+  and z2, 2.9 fF across the lead capacitor and 0.8 fF on each follower loop node.
+- The first script computed its layout (a row placer, one metal3 track per net ordered by the
+  mean height of its terminals, left-edge packing of the trunks, a search for a free riser),
+  so no wire was written down. Both cells are now drawn by scripts that place each device and
+  each track at a written coordinate.
+- Via2 and via3 pads (0.33 and 0.38 um) stood out of 0.3 um metal3 tracks, and two pads close
+  together left notches under 0.3 um (met3.2). Core tracks are 0.4 um wide at a 0.7 um pitch.
+- Where two guard rings only touched, one ring's column ended on the other's side, with li,
+  metal1 and contacts too close (li.3, met1.2, mcon.2). Blocks drawn in one cell share a ring
+  side.
+- Where the OTA tile's ring overlapped a ring drawn in the top cell, the two cells' contacts
+  did not merge and gave hundreds of spacing errors (licon.2, ct.2). The tile's ring stands
+  0.3 um off and metal1 bridges join the two. Without the bridges LVS rejected the OTA band's
+  vss, which then reached the rest only through the substrate.
+- The two OTA tiles ring to ring put their vss ring vias 0.41 um apart (met1.2, met2.2), and
+  their vdd wells 1.21 um apart (nwell.2a). The second tile sits 0.41 um further left so that
+  both share one ring side, and one well edge is trimmed to 1.29 um.
+- A MIM plate must stay 1.34 um from unrelated metal3 and a lower plate 1.2 um from other
+  metal3 (capm.11, capm.2b_a). The loop vias beside the compensation capacitors and the vss
+  plate over the lead capacitor were too close and were moved out.
+- A via3 dropped on the lead capacitor's lower-plate strip merged with the kit cell's own via3
+  array into an oversize cut (via3.1_b). The f2 link overlaps that strip in metal4 only.
+- In the rectifier 30 nfet strips lay more than 15 um from a p-tap (LU.2), because the guard
+  ring alone leaves the middle rows too far away. Two vss tap strips cross the cell, and they
+  run the full width so that they merge with the ring (stopped at its inner edge, they left li
+  and metal1 gaps of about 0.1 um, li.3 and met1.2).
+- Via stacks that only pass through metal3 on their way to metal4 fell under metal3's minimum
+  area. The rectifier's stacks carry a 0.5 um metal3 pad.
+- The rectifier's input in carried 45.7 fF, 17 fF of it to excess_n and 20 fF to vss, partly
+  through lanes 0.8 um away. With those lanes 1.4 um away in carries 40.1 fF, and most of what
+  remains lies inside the twelve excess sink units, whose drains run along their own gates.
 
-LVS matched at the first run (109 devices, 8 ports). Only the planted layout fault has made it
-fail since.
+Both cells match their schematics in LVS. Only the planted layout fault has made the core fail
+since it was first drawn.
 
 Servo
 -----
