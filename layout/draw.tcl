@@ -46,7 +46,6 @@ proc vwire {layer width x y0 y1} {
 proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
 proc via2 {x y} { square m2 $x $y 0.37; square m3 $x $y 0.33; square via2 $x $y 0.28 }
 proc via3 {x y} { square m3 $x $y 0.38; square m4 $x $y 0.33; square via3 $x $y 0.32 }
-proc via4 {x y} { square m4 $x $y 1.6; square m5 $x $y 1.6; square via4 $x $y 1.18 }
 
 # A device terminal on metal1 at x y0 taken up to metal3 at x y1. The metal2 is as wide as the
 # via2 pad, because a via1 pad of 0.32 um and a via2 pad of 0.37 um close together left notches.
